@@ -1,0 +1,130 @@
+dunlin column: read noise at gain 64, .noise weighted by the double-sampling transfer
+.include cells/column_core.spice
+.include cells/column.spice
+.include benches/photodiode.spice
+
+* The controls play a dark read up to just before the signal sample. For the small-signal
+* runs each is then set to its level in the amplification phase.
+.param t0=2u hi={vddl}
+
+* supplies, references and bias currents
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vddl}
+Vrst vrst 0 1.1
+Vsfd vsfd 0 1.1
+Isf ib_sf 0 1u
+Iota ib_ota 0 1.5u
+Icas ib_cas 0 1u
+
+* read sequence through 1 kOhm, 2 ns edges
+Vsel selp 0 pwl(0 0 {t0} 0 {t0+2n} {hi})
+Rsel selp sel 1k
+Ven enp 0 pwl(0 0 {t0} 0 {t0+2n} {hi})
+Ren enp col_en 1k
+Vrstp rstp 0 pwl(0 {hi} {t0+1u} {hi} {t0+1u+2n} 0)
+Rrstp rstp rst 1k
+Vazp azp 0 pwl(0 {hi} {t0+2.5u} {hi} {t0+2.5u+2n} 0)
+Razp azp az 1k
+Vrtp rtp 0 pwl(0 0 {t0+2.6u} 0 {t0+2.6u+2n} {hi} {t0+4.1u} {hi} {t0+4.1u+2n} 0)
+Rrtp rtp shr_t 1k
+Vrbp rbp 0 pwl(0 {hi} {t0+4u} {hi} {t0+4u+2n} 0 {t0+4.2u} 0 {t0+4.2u+2n} {hi})
+Rrbp rbp shr_b 1k
+Vtxp txp 0 pwl(0 0 {t0+4.3u} 0 {t0+4.3u+2n} {hi} {t0+4.9u} {hi} {t0+4.9u+2n} 0)
+Rtxp txp tx 1k
+Vstp stp 0 pwl(0 0 {t0+4.3u} 0 {t0+4.3u+2n} {hi})
+Rstp stp shs_t 1k
+Vsbp sbp 0 pwl(0 {hi})
+Rsbp sbp shs_b 1k
+
+* gain 64, code 0
+Rg0 0 g0 1k
+Rg1 0 g1 1k
+Rg2 0 g2 1k
+Rg3 0 g3 1k
+Rg4 0 g4 1k
+Rg5 0 g5 1k
+
+* an empty photodiode
+XPD pd clr 0 photodiode
+Vclr clr 0 pwl(0 0 0.5u 0 0.51u {hi} 0.7u {hi} 0.71u 0)
+
+XCOL pd sn col sum amp outs outr rst tx sel col_en az shr_b shr_t shs_b shs_t
++ g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda 0 column
+
+Cnexts outs 0 50f
+Cnextr outr 0 50f
+
+* Holds for the small-signal runs. They carry no noise. sn and sum float in the
+* amplification phase, so each is held at its transient level through 1e13 H, which passes
+* the DC gate current and leaves the node free above a few hertz, damped by 1e13 ohm. The
+* 1e15 ohm in series keeps each hold open during the transient and is set to 1 ohm after it.
+* Both sample top plates float between samples.
+Rswsn sn snl 1e15 noisy=0
+Lsn snl snhold 1e13
+Rsn sn snhold 1e13 noisy=0
+Vsnhold snhold 0 dc 1.1
+Rswsum sum suml 1e15 noisy=0
+Lsum suml servo 1e13
+Rsum sum servo 1e13 noisy=0
+Vservo servo amp dc 0
+Routr outr 0 1e13 noisy=0
+Routs outs 0 1e13 noisy=0
+Isig 0 sn dc 0 ac 0
+
+.control
+* levels from the transient, 0.1 us before the reset sample, where amp is near its reset level
+tran 10n 6u 0 10n
+meas tran sn_level find v(sn) at=5.9u
+meas tran sum_level find v(sum) at=5.9u
+meas tran amp_level find v(amp) at=5.9u
+let servo_offset = sum_level - amp_level
+let vddl_level = v(vddl)[0]
+set hi = "$&vddl_level"
+set sn_hold = "$&sn_level"
+set servo_hold = "$&servo_offset"
+echo "sn_transient_v = $sn_hold"
+alter Vsnhold dc = $sn_hold
+alter Vservo dc = $servo_hold
+alter @Vsel[pwl] = [ 0 $hi ]
+alter @Ven[pwl] = [ 0 $hi ]
+alter @Vrstp[pwl] = [ 0 0 ]
+alter @Vazp[pwl] = [ 0 0 ]
+alter @Vrtp[pwl] = [ 0 0 ]
+alter @Vrbp[pwl] = [ 0 $hi ]
+alter @Vtxp[pwl] = [ 0 0 ]
+alter @Vstp[pwl] = [ 0 $hi ]
+alter @Vsbp[pwl] = [ 0 $hi ]
+alter @Vclr[pwl] = [ 0 0 ]
+alter Rswsn = 1
+alter Rswsum = 1
+
+op
+let sn_op = v(sn)
+let sum_op = v(sum)
+let amp_op = v(amp)
+let vdda_op = v(vdda)
+let sn_current_fa = i(Vsnhold)*1e15
+echo "sn_current_fa = $&sn_current_fa"
+echo "sn_op_v = $&sn_op"
+echo "sum_op_v = $&sum_op"
+echo "amp_op_v = $&amp_op"
+if (amp_op lt 0.3) | (amp_op gt vdda_op - 0.5)
+  echo "error: amp sits at $&amp_op V, outside 0.3 V to VDDA - 0.5 V, so the noise is not estimated"
+  quit 1
+end
+
+* volts at the held output per electron on sn, from the small-signal charge gain at 10 kHz
+alter Isig acmag = 1
+ac lin 1 10k 10k
+let out_uv_per_e = abs(v(outs)) * 2 * pi * 10e3 * 1.602e-19 * 1e6
+echo "out_uv_per_e = $&out_uv_per_e"
+alter Isig acmag = 0
+
+noise v(outs) Isig dec 20 1 1g 1
+setplot previous
+set wr_vecnames
+set wr_singlescale
+wrdata noise_spectra.txt all
+echo "noise estimate: .noise of the amplification phase at outs, weighted by the double-sampling transfer in the post step"
+.endc
+.end

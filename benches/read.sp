@@ -1,0 +1,73 @@
+dunlin column: sequencer-driven reads of 0, 100 and 1000 e- at gain 8 from idle
+.include cells/column_core.spice
+.include cells/column.spice
+.include benches/photodiode.spice
+.include benches/sequencer_drive.spice
+.include benches/read_save.inc
+
+.param q=1.602e-19
+.param t0=4u t1=12u t2=20u
+
+* supplies, references and bias currents
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vddl}
+Vrst vrst 0 1.1
+Vsfd vsfd 0 1.1
+Isf ib_sf 0 1u
+Iota ib_ota 0 1.5u
+Icas ib_cas 0 1u
+
+* 10 MHz clock, reset and three start pulses on rising edges at t0, t1, t2
+Vclk clk 0 PULSE(0 {vddl} 100n 2n 2n 48n 100n)
+Vreset reset_n 0 PWL(0 {vddl} 10n {vddl} 12n 0 150n 0 152n {vddl})
+Vstart start 0 PWL(0 0 {t0-52n} 0 {t0-50n} {vddl} {t0+50n} {vddl} {t0+52n} 0
++ {t1-52n} 0 {t1-50n} {vddl} {t1+50n} {vddl} {t1+52n} 0
++ {t2-52n} 0 {t2-50n} {vddl} {t2+50n} {vddl} {t2+52n} 0)
+Vtxen tx_en 0 {vddl}
+XSEQ clk reset_n start tx_en rst tx sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
+
+* gain 8, code 7, static pins through 1 kOhm
+Vgon gon 0 {vddl}
+Rg0 gon g0 1k
+Rg1 gon g1 1k
+Rg2 gon g2 1k
+Rg3 0 g3 1k
+Rg4 0 g4 1k
+Rg5 0 g5 1k
+
+* photodiode: shutter reset 1.5 us and exposure 1 us before each read, both after
+* the previous read's transfer
+XPD pd clr 0 photodiode
+Vclr clr 0 PWL(0 0 {t0-1.5u} 0 {t0-1.49u} {vddl} {t0-1.3u} {vddl} {t0-1.29u} 0
++ {t1-1.5u} 0 {t1-1.49u} {vddl} {t1-1.3u} {vddl} {t1-1.29u} 0
++ {t2-1.5u} 0 {t2-1.49u} {vddl} {t2-1.3u} {vddl} {t2-1.29u} 0)
+Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {100*q/0.1u} {t1-0.89u} {100*q/0.1u} {t1-0.88u} 0
++ {t2-1u} 0 {t2-0.99u} {1000*q/0.1u} {t2-0.89u} {1000*q/0.1u} {t2-0.88u} 0)
+
+XCOL pd sn col sum amp outs outr rst tx sel col_en az shr_b shr_t shs_b shs_t
++ g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda 0 column
+
+* next stage: comparator inputs of the converter that follows
+Cnexts outs 0 50f
+Cnextr outr 0 50f
+
+.save i(Vdda) i(Vddl) v(done)
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 10n 28u 0 2n
+let power = -(v(vdda)*i(Vdda) + v(vddl)*i(Vddl))
+meas tran power_avg avg power from=4u to=27u
+let power_uw = power_avg*1e6
+echo "power_uw = $&power_uw"
+echo "read_start_0 = 4e-6"
+echo "read_start_1 = 12e-6"
+echo "read_start_2 = 20e-6"
+echo "read_electrons_0 = 0"
+echo "read_electrons_1 = 100"
+echo "read_electrons_2 = 1000"
+wrdata read_wave.txt v(outs) v(outr) v(sn) v(xcol.xcore.xpix.src) v(vsfd) v(col) v(sum) v(amp) v(done)
+wrdata read_nodes.txt all
+.endc
+.end

@@ -1,0 +1,75 @@
+* column amplifier loop stability at gain 1
+
+* supplies, bias and control levels
+vsupply vdda 0 {vdd}
+iota ib_ota 0 1.5u
+vaz az 0 0
+vazb az_b 0 {vdd}
+vselect select 0 {vdd}
+
+* amplifier with the loop probe at its output
+xota sum amp_ota az az_b ib_ota vdda 0 ota
+vprobe amp_ota amp dc 0 ac 0
+iprobe 0 amp dc 0 ac 0
+
+* code 63, every feedback bank selected
+xarray col sum amp select select select select select select 0 0 0 0 0 0 vdda 0 gain_array
+
+* CDS sample capacitor behind its top-plate gate
+rgate amp sample 3k
+xsample sample 0 cap_cmim w=18.2u l=18.2u
+
+* The 40 kOhm and 1.2 pF stand for the column source with the pixel follower and for the line.
+vline line 0 1.95
+rline line col 40k
+cline col 0 1.2p
+
+* The summing node has no DC path in the circuit, so this resistor holds its level without noise.
+* The operating point does not converge through 1e13 ohm alone while the feedback switches are on,
+* so the inductor pins amp to sum at DC, as after a reset, and gives way to the resistor above 1 Hz.
+rhold amp sum 1e13 noisy=0
+lhold amp sum 1e13
+
+.control
+op
+let vdd_now = v(vdda)
+let amp_now = v(amp)
+let out_of_range = (amp_now lt 0.3) + (amp_now gt vdd_now - 0.5)
+echo "sum_level_v = $&v(sum)"
+echo "amp_level_v = $&amp_now"
+if out_of_range gt 0
+  echo "error: amp sits at $&amp_now V, outside 0.3 V to VDDA - 0.5 V, so the loop is not measured"
+  quit 1
+end
+
+* voltage injection
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
+ac dec 40 1 1g
+let loop_voltage = -v(amp_ota) / v(amp)
+set voltage_plot = "$curplot"
+
+* current injection
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 1 1g
+let loop_current = -i(vprobe) / (i(vprobe) + 1)
+
+* Middlebrook's combination of the two injections
+let loop = ({$voltage_plot}.loop_voltage * loop_current - 1) / ({$voltage_plot}.loop_voltage + loop_current + 2)
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+let ugf_hz = -1
+meas ac ugf_hz when loop_db = 0 fall = 1
+if ugf_hz lt 0
+  echo "error: the loop gain never falls through 0 dB, so there is no phase margin"
+  quit 1
+end
+meas ac phase_at_ugf find loop_phase at = ugf_hz
+let phase_margin = 180 + phase_at_ugf
+let ugf_mhz = ugf_hz / 1e6
+meas ac dc_loop_gain_db find loop_db at = 100
+echo "ugf_mhz = $&ugf_mhz"
+echo "phase_margin_deg = $&phase_margin"
+.endc
+.end

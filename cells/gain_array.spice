@@ -1,0 +1,181 @@
+* capacitive gain array, gain = 64 / (1 + code)
+.subckt gain_array col sum amp g0 g1 g2 g3 g4 g5 g0_b g1_b g2_b g3_b g4_b g5_b vdda vss
+
+* input capacitor
+* Every unit has its top plate toward sum. The bottom plate (Metal5) is the one coupled to the
+* substrate, so it goes to the driven nodes col and amp, where that capacitance costs nothing.
+XCin1 sum col cap_cmim w=2u l=2u  $ unit, 2 um square is 6.3 fF (kit minimum 1.14 um)
+XCin2 sum col cap_cmim w=2u l=2u
+XCin3 sum col cap_cmim w=2u l=2u
+XCin4 sum col cap_cmim w=2u l=2u
+XCin5 sum col cap_cmim w=2u l=2u
+XCin6 sum col cap_cmim w=2u l=2u
+XCin7 sum col cap_cmim w=2u l=2u
+XCin8 sum col cap_cmim w=2u l=2u
+XCin9 sum col cap_cmim w=2u l=2u
+XCin10 sum col cap_cmim w=2u l=2u
+XCin11 sum col cap_cmim w=2u l=2u
+XCin12 sum col cap_cmim w=2u l=2u
+XCin13 sum col cap_cmim w=2u l=2u
+XCin14 sum col cap_cmim w=2u l=2u
+XCin15 sum col cap_cmim w=2u l=2u
+XCin16 sum col cap_cmim w=2u l=2u
+XCin17 sum col cap_cmim w=2u l=2u
+XCin18 sum col cap_cmim w=2u l=2u
+XCin19 sum col cap_cmim w=2u l=2u
+XCin20 sum col cap_cmim w=2u l=2u
+XCin21 sum col cap_cmim w=2u l=2u
+XCin22 sum col cap_cmim w=2u l=2u
+XCin23 sum col cap_cmim w=2u l=2u
+XCin24 sum col cap_cmim w=2u l=2u
+XCin25 sum col cap_cmim w=2u l=2u
+XCin26 sum col cap_cmim w=2u l=2u
+XCin27 sum col cap_cmim w=2u l=2u
+XCin28 sum col cap_cmim w=2u l=2u
+XCin29 sum col cap_cmim w=2u l=2u
+XCin30 sum col cap_cmim w=2u l=2u
+XCin31 sum col cap_cmim w=2u l=2u
+XCin32 sum col cap_cmim w=2u l=2u
+XCin33 sum col cap_cmim w=2u l=2u
+XCin34 sum col cap_cmim w=2u l=2u
+XCin35 sum col cap_cmim w=2u l=2u
+XCin36 sum col cap_cmim w=2u l=2u
+XCin37 sum col cap_cmim w=2u l=2u
+XCin38 sum col cap_cmim w=2u l=2u
+XCin39 sum col cap_cmim w=2u l=2u
+XCin40 sum col cap_cmim w=2u l=2u
+XCin41 sum col cap_cmim w=2u l=2u
+XCin42 sum col cap_cmim w=2u l=2u
+XCin43 sum col cap_cmim w=2u l=2u
+XCin44 sum col cap_cmim w=2u l=2u
+XCin45 sum col cap_cmim w=2u l=2u
+XCin46 sum col cap_cmim w=2u l=2u
+XCin47 sum col cap_cmim w=2u l=2u
+XCin48 sum col cap_cmim w=2u l=2u
+XCin49 sum col cap_cmim w=2u l=2u
+XCin50 sum col cap_cmim w=2u l=2u
+XCin51 sum col cap_cmim w=2u l=2u
+XCin52 sum col cap_cmim w=2u l=2u
+XCin53 sum col cap_cmim w=2u l=2u
+XCin54 sum col cap_cmim w=2u l=2u
+XCin55 sum col cap_cmim w=2u l=2u
+XCin56 sum col cap_cmim w=2u l=2u
+XCin57 sum col cap_cmim w=2u l=2u
+XCin58 sum col cap_cmim w=2u l=2u
+XCin59 sum col cap_cmim w=2u l=2u
+XCin60 sum col cap_cmim w=2u l=2u
+XCin61 sum col cap_cmim w=2u l=2u
+XCin62 sum col cap_cmim w=2u l=2u
+XCin63 sum col cap_cmim w=2u l=2u
+XCin64 sum col cap_cmim w=2u l=2u
+
+* fixed feedback unit
+XCfix sum amp cap_cmim w=2u l=2u  $ unit, gain 64 at code 0
+
+* feedback bank g0, 1 unit
+* A deselected bank has its summing-side plate tied to amp through a transmission gate, so
+* it holds no charge, never floats and does not load the output. Its select switch then sees
+* a negative gate-source voltage and leaks almost nothing into sum.
+XMsel0 sum g0 plate0 vss sg13_hv_nmos w=0.3u l=0.6u ng=1  $ width grows with the bank, about 0.3 ns
+XMtien0 plate0 g0_b amp vss sg13_hv_nmos w=0.3u l=0.6u ng=1  $ minimum, holds a DC level only
+XMtiep0 plate0 g0 amp vdda sg13_hv_pmos w=0.3u l=0.5u ng=1  $ minimum, passes amp near VDDA
+XCf0_1 plate0 amp cap_cmim w=2u l=2u  $ unit
+
+* feedback bank g1, 2 units
+XMsel1 sum g1 plate1 vss sg13_hv_nmos w=0.3u l=0.6u ng=1  $ width grows with the bank, about 0.3 ns
+XMtien1 plate1 g1_b amp vss sg13_hv_nmos w=0.3u l=0.6u ng=1  $ minimum, holds a DC level only
+XMtiep1 plate1 g1 amp vdda sg13_hv_pmos w=0.3u l=0.5u ng=1  $ minimum, passes amp near VDDA
+XCf1_1 plate1 amp cap_cmim w=2u l=2u  $ unit
+XCf1_2 plate1 amp cap_cmim w=2u l=2u
+
+* feedback bank g2, 4 units
+XMsel2 sum g2 plate2 vss sg13_hv_nmos w=0.3u l=0.6u ng=1  $ width grows with the bank, about 0.3 ns
+XMtien2 plate2 g2_b amp vss sg13_hv_nmos w=0.3u l=0.6u ng=1  $ minimum, holds a DC level only
+XMtiep2 plate2 g2 amp vdda sg13_hv_pmos w=0.3u l=0.5u ng=1  $ minimum, passes amp near VDDA
+XCf2_1 plate2 amp cap_cmim w=2u l=2u  $ unit
+XCf2_2 plate2 amp cap_cmim w=2u l=2u
+XCf2_3 plate2 amp cap_cmim w=2u l=2u
+XCf2_4 plate2 amp cap_cmim w=2u l=2u
+
+* feedback bank g3, 8 units
+XMsel3 sum g3 plate3 vss sg13_hv_nmos w=0.6u l=0.6u ng=1  $ width grows with the bank, about 0.3 ns
+XMtien3 plate3 g3_b amp vss sg13_hv_nmos w=0.3u l=0.6u ng=1  $ minimum, holds a DC level only
+XMtiep3 plate3 g3 amp vdda sg13_hv_pmos w=0.3u l=0.5u ng=1  $ minimum, passes amp near VDDA
+XCf3_1 plate3 amp cap_cmim w=2u l=2u  $ unit
+XCf3_2 plate3 amp cap_cmim w=2u l=2u
+XCf3_3 plate3 amp cap_cmim w=2u l=2u
+XCf3_4 plate3 amp cap_cmim w=2u l=2u
+XCf3_5 plate3 amp cap_cmim w=2u l=2u
+XCf3_6 plate3 amp cap_cmim w=2u l=2u
+XCf3_7 plate3 amp cap_cmim w=2u l=2u
+XCf3_8 plate3 amp cap_cmim w=2u l=2u
+
+* feedback bank g4, 16 units
+XMsel4 sum g4 plate4 vss sg13_hv_nmos w=1.2u l=0.6u ng=1  $ width grows with the bank, about 0.3 ns
+XMtien4 plate4 g4_b amp vss sg13_hv_nmos w=0.3u l=0.6u ng=1  $ minimum, holds a DC level only
+XMtiep4 plate4 g4 amp vdda sg13_hv_pmos w=0.3u l=0.5u ng=1  $ minimum, passes amp near VDDA
+XCf4_1 plate4 amp cap_cmim w=2u l=2u  $ unit
+XCf4_2 plate4 amp cap_cmim w=2u l=2u
+XCf4_3 plate4 amp cap_cmim w=2u l=2u
+XCf4_4 plate4 amp cap_cmim w=2u l=2u
+XCf4_5 plate4 amp cap_cmim w=2u l=2u
+XCf4_6 plate4 amp cap_cmim w=2u l=2u
+XCf4_7 plate4 amp cap_cmim w=2u l=2u
+XCf4_8 plate4 amp cap_cmim w=2u l=2u
+XCf4_9 plate4 amp cap_cmim w=2u l=2u
+XCf4_10 plate4 amp cap_cmim w=2u l=2u
+XCf4_11 plate4 amp cap_cmim w=2u l=2u
+XCf4_12 plate4 amp cap_cmim w=2u l=2u
+XCf4_13 plate4 amp cap_cmim w=2u l=2u
+XCf4_14 plate4 amp cap_cmim w=2u l=2u
+XCf4_15 plate4 amp cap_cmim w=2u l=2u
+XCf4_16 plate4 amp cap_cmim w=2u l=2u
+
+* feedback bank g5, 32 units
+XMsel5 sum g5 plate5 vss sg13_hv_nmos w=2.4u l=0.6u ng=1  $ width grows with the bank, about 0.3 ns
+XMtien5 plate5 g5_b amp vss sg13_hv_nmos w=0.3u l=0.6u ng=1  $ minimum, holds a DC level only
+XMtiep5 plate5 g5 amp vdda sg13_hv_pmos w=0.3u l=0.5u ng=1  $ minimum, passes amp near VDDA
+XCf5_1 plate5 amp cap_cmim w=2u l=2u  $ unit
+XCf5_2 plate5 amp cap_cmim w=2u l=2u
+XCf5_3 plate5 amp cap_cmim w=2u l=2u
+XCf5_4 plate5 amp cap_cmim w=2u l=2u
+XCf5_5 plate5 amp cap_cmim w=2u l=2u
+XCf5_6 plate5 amp cap_cmim w=2u l=2u
+XCf5_7 plate5 amp cap_cmim w=2u l=2u
+XCf5_8 plate5 amp cap_cmim w=2u l=2u
+XCf5_9 plate5 amp cap_cmim w=2u l=2u
+XCf5_10 plate5 amp cap_cmim w=2u l=2u
+XCf5_11 plate5 amp cap_cmim w=2u l=2u
+XCf5_12 plate5 amp cap_cmim w=2u l=2u
+XCf5_13 plate5 amp cap_cmim w=2u l=2u
+XCf5_14 plate5 amp cap_cmim w=2u l=2u
+XCf5_15 plate5 amp cap_cmim w=2u l=2u
+XCf5_16 plate5 amp cap_cmim w=2u l=2u
+XCf5_17 plate5 amp cap_cmim w=2u l=2u
+XCf5_18 plate5 amp cap_cmim w=2u l=2u
+XCf5_19 plate5 amp cap_cmim w=2u l=2u
+XCf5_20 plate5 amp cap_cmim w=2u l=2u
+XCf5_21 plate5 amp cap_cmim w=2u l=2u
+XCf5_22 plate5 amp cap_cmim w=2u l=2u
+XCf5_23 plate5 amp cap_cmim w=2u l=2u
+XCf5_24 plate5 amp cap_cmim w=2u l=2u
+XCf5_25 plate5 amp cap_cmim w=2u l=2u
+XCf5_26 plate5 amp cap_cmim w=2u l=2u
+XCf5_27 plate5 amp cap_cmim w=2u l=2u
+XCf5_28 plate5 amp cap_cmim w=2u l=2u
+XCf5_29 plate5 amp cap_cmim w=2u l=2u
+XCf5_30 plate5 amp cap_cmim w=2u l=2u
+XCf5_31 plate5 amp cap_cmim w=2u l=2u
+XCf5_32 plate5 amp cap_cmim w=2u l=2u
+
+* estimated wiring and bottom plates
+XPcol col vss cparasitic c=16f  $ 64 bottom plates at 0.2 fF and the col strap
+XPamp amp vss cparasitic c=19f  $ 64 bottom plates at 0.2 fF and the amp strap
+XPsum sum vss cparasitic c=4f  $ summing-node strap across the array
+XPplate0 plate0 vss cparasitic c=0.35f  $ bank strap
+XPplate1 plate1 vss cparasitic c=0.4f  $ bank strap
+XPplate2 plate2 vss cparasitic c=0.5f  $ bank strap
+XPplate3 plate3 vss cparasitic c=0.7f  $ bank strap
+XPplate4 plate4 vss cparasitic c=1.1f  $ bank strap
+XPplate5 plate5 vss cparasitic c=1.9f  $ bank strap
+.ends gain_array

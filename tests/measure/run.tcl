@@ -1,0 +1,414 @@
+#!/usr/bin/env tclsh
+# Tests of the measurement library
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root benches measure]
+package require measure 1.0
+set cases [file join $root tests cases measure]
+
+set passed 0
+set failed 0
+
+# Harness
+
+proc test {name body} {
+    if {[catch {apply [list {} $body ::]} message]} {
+        puts "FAIL $name: $message"
+        incr ::failed
+    } else {
+        puts "PASS $name"
+        incr ::passed
+    }
+}
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc near {actual expected tolerance} {
+    if {abs($actual - $expected) > $tolerance * abs($expected)} {
+        error "got $actual, expected $expected within [expr {100.0 * $tolerance}]%"
+    }
+}
+
+proc far {actual expected tolerance} {
+    if {abs($actual - $expected) <= $tolerance * abs($expected)} {
+        error "got $actual, which should differ from $expected by more than [expr {100.0 * $tolerance}]%"
+    }
+}
+
+proc same {actual expected} {
+    if {$actual ne $expected} {
+        error "got \"$actual\", expected \"$expected\""
+    }
+}
+
+# The message is matched too, so that an unrelated error cannot pass.
+proc raises {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error from {$script}"
+    }
+    if {![string match $pattern $message]} {
+        error "wrong error \"$message\", expected \"$pattern\""
+    }
+}
+
+# RC noise reference
+
+set boltzmann 1.380649e-23
+set pi [expr {acos(-1)}]
+
+proc rc_spectrum {points_per_decade} {
+    set resistance 1e5
+    set capacitance 1e-12
+    set white [expr {4 * $::boltzmann * 300 * $resistance}]
+    for {set i 0} {$i <= 10 * $points_per_decade} {incr i} {
+        set f [expr {10.0 ** ($i / double($points_per_decade))}]
+        lappend freqs $f
+        lappend psd [expr {sqrt($white / (1 + (2 * $::pi * $f * $resistance * $capacitance) ** 2))}]
+    }
+    return [list $freqs $psd]
+}
+
+proc ktc {temperature} {
+    return [expr {$::boltzmann * $temperature / 1e-12}]
+}
+
+# Double-sampled variance of the 100 ns RC
+proc cds_variance {ts temperature} {
+    return [expr {2 * [ktc $temperature] * (1 - exp(-$ts / 100e-9))}]
+}
+
+# Synthetic waveforms
+
+# Flat at start until t0, then an exponential of time constant tau to final
+proc exponential {start final t0 tau} {
+    for {set i 0} {$i <= 3000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        if {$t < $t0} {
+            lappend values $start
+        } else {
+            lappend values [expr {$final + ($start - $final) * exp(-($t - $t0) / $tau)}]
+        }
+    }
+    return [list $times $values]
+}
+
+set pairs_table [dict create \
+    time {0 1 2 3} \
+    a {1.0 1.5 1.2 1.1} \
+    b {0.5 0.6 0.4 0.9} \
+    c {0.8 1.4 2.5 1.0}]
+
+# Tables
+
+test table_ngspice_rc_step {
+    set table [measure::read_table [case rc_step.txt]]
+    same [dict keys $table] {time v(outs) v(outr)}
+    same [llength [dict get $table time]] 65
+
+    # The 1 V ramp from 1 to 2 ns into 1 ns and 2 ns RCs, seen at 6 ns
+    set times [dict get $table time]
+    near [measure::value_at $times [dict get $table v(outs)] 6e-9] [expr {1 - (exp(1) - 1) * exp(-5)}] 1e-3
+    near [measure::value_at $times [dict get $table v(outr)] 6e-9] [expr {1 - 2 * (exp(0.5) - 1) * exp(-2.5)}] 1e-3
+}
+
+test table_missing_file {
+    raises {measure::read_table [case no_such_table.txt]} "*no file*"
+}
+
+test table_garbled_number {
+    raises {measure::read_table [case table_garbled.txt]} "*line 4*\"2.0000O000e-12\" is not a finite number"
+}
+
+test table_truncated_row {
+    raises {measure::read_table [case table_truncated.txt]} "*line 7 has 2 columns, the header has 3"
+}
+
+test table_without_header {
+    raises {measure::read_table [case table_headless.txt]} "*not a header*"
+}
+
+test table_header_only {
+    raises {measure::read_table [case table_empty.txt]} "*no data rows"
+}
+
+test table_complex_vector {
+    raises {measure::read_table [case table_complex.txt]} "*column \"v(outs)\" appears twice*"
+}
+
+test table_without_single_scale {
+    raises {measure::read_table [case table_unscaled.txt]} "*column \"time\" appears twice*"
+}
+
+test table_all_vectors {
+    set table [measure::read_table [case table_all_vectors.txt]]
+    same [dict keys $table] {frequency inoise_spectrum onoise_r1 onoise_r1_1overf onoise_r1_thermal onoise_spectrum}
+    same [llength [dict get $table frequency]] 7
+}
+
+test spectra_repeated_generator {
+    set table [measure::read_spectra [case spectra_repeated_generator.txt]]
+    same [dict keys $table] {frequency onoise_m1 onoise_m1_flicker onoise_spectrum}
+    near [lindex [dict get $table onoise_m1_flicker] 0] 5.0e-9 1e-12
+    near [lindex [dict get $table onoise_m1_flicker] 1] 1.3e-9 1e-12
+    raises {measure::read_table [case spectra_repeated_generator.txt]} "*\"onoise_m1_flicker\" appears twice*"
+}
+
+test table_repeated_scale_differs {
+    raises {measure::read_table [case table_scale_differs.txt]} "*line 3*second \"frequency\" column differs*"
+}
+
+# Logs
+
+test log_ngspice_rc_step {
+    set figures [measure::read_log [case rc_step.log] {tcross vend onoise_total}]
+    same [dict keys $figures] {tcross vend onoise_total}
+    near [dict get $figures tcross] 2.238802e-9 1e-9
+    near [dict get $figures vend] 0.999793 1e-9
+    near [dict get $figures onoise_total] 6.408893e-05 1e-9
+}
+
+test log_prints_that_agree {
+    set figures [measure::read_log [case figures.log] {CG_UV_PER_E power_uw}]
+    near [dict get $figures CG_UV_PER_E] 132.5 1e-12
+    near [dict get $figures power_uw] 73.1 1e-12
+}
+
+test log_missing_file {
+    raises {measure::read_log [case no_such.log] {tcross}} "*no file*"
+}
+
+test log_missing_name {
+    raises {measure::read_log [case rc_step.log] {tcross offset_mv}} "*offset_mv is not in the log"
+}
+
+test log_failed_meas {
+    raises {measure::read_log [case rc_step.log] {tcross nothere}} "*meas nothere failed on line *"
+}
+
+test log_failed_value {
+    raises {measure::read_log [case figures.log] {read_time_us}} "*read_time_us: \"failed\" is not a finite number"
+}
+
+test log_nan {
+    raises {measure::read_log [case figures.log] {ratio}} "*ratio: \"nan\" is not a finite number"
+}
+
+test log_complex_value {
+    raises {measure::read_log [case figures.log] {gain_error_pct}} "*gain_error_pct: \"0.000000e+00,1.000000e+00\" is not*"
+}
+
+test log_empty_value {
+    raises {measure::read_log [case figures.log] {sf_stress_v}} "*sf_stress_v: \"\" is not a finite number"
+}
+
+test log_printed_twice {
+    raises {measure::read_log [case figures.log] {offset_mv}} "*offset_mv is 0.41 on line 6 but 0.52 on line 7"
+}
+
+test log_no_names {
+    raises {measure::read_log [case rc_step.log] {}} "*no names requested"
+}
+
+# Interpolation
+
+test value_at_linear {
+    set times {0 1 2 4}
+    set values {0 10 -10 -30}
+    near [measure::value_at $times $values 0.25] 2.5 1e-12
+    near [measure::value_at $times $values 3] -20 1e-12
+    near [measure::value_at $times $values 4] -30 1e-12
+    near [measure::value_at $times $values 1] 10 1e-12
+}
+
+test value_at_outside {
+    raises {measure::value_at {0 1 2} {0 1 2} -0.1} "*outside the data*"
+    raises {measure::value_at {0 1 2} {0 1 2} 2.1} "*outside the data*"
+}
+
+test value_at_bad_input {
+    raises {measure::value_at {0 1 2} {0 1} 0.5} "*3 times but 2 values"
+    raises {measure::value_at {0 2 1} {0 1 2} 0.5} "*times decrease*"
+    raises {measure::value_at {0 1 2} {0 1.o 2} 0.5} "*\"1.o\" is not a finite number"
+    raises {measure::value_at {} {} 0.5} "*no data"
+}
+
+# Settling
+
+test settle_rising_exponential {
+    lassign [exponential 0.7 1.2 1e-6 100e-9] times values
+    near [measure::settle_time $times $values 0 1e-3] [expr {1e-6 + 100e-9 * log(0.5 / 1e-3)}] 3e-4
+}
+
+test settle_falling_exponential {
+    lassign [exponential 2.0 1.5 1e-6 100e-9] times values
+    near [measure::settle_time $times $values 0.5e-6 2e-3] [expr {1e-6 + 100e-9 * log(0.5 / 2e-3)}] 3e-4
+}
+
+test settle_last_exit_after_glitch {
+    set times {0 1 2 3 4 5 6 7 8}
+    set values {0 0.5 1 1 1 1.2 1 1 1}
+    near [measure::settle_time $times $values 0 0.05] 5.75 1e-12
+    near [measure::settle_time $times $values 5.5 0.05] 5.75 1e-12
+    near [measure::settle_time $times $values 7 0.05] 7 1e-12
+}
+
+test settle_bad_input {
+    raises {measure::settle_time {0 1 2} {0 1 1} 3 0.1} "*outside the data*"
+    raises {measure::settle_time {0 1 2} {0 1 1} 0 0} "*not positive"
+    raises {measure::settle_time {0 1 2} {0 1 1} 0 -0.1} "*not positive"
+}
+
+# Terminal pairs
+
+test worst_pair_larger_first {
+    set worst [measure::worst_pair $::pairs_table {{ab a b}}]
+    same [lindex $worst 0] ab
+    near [lindex $worst 1] 0.9 1e-9
+    near [lindex $worst 2] 1 1e-12
+}
+
+test worst_pair_larger_second {
+    set worst [measure::worst_pair $::pairs_table {{ba b a}}]
+    same [lindex $worst 0] ba
+    near [lindex $worst 1] 0.9 1e-9
+    near [lindex $worst 2] 1 1e-12
+}
+
+test worst_pair_negative_difference {
+    set worst [measure::worst_pair $::pairs_table {{ab a b} {ac a c}}]
+    same [lindex $worst 0] ac
+    near [lindex $worst 1] 1.3 1e-9
+    near [lindex $worst 2] 2 1e-12
+}
+
+test worst_pair_missing_node {
+    raises {measure::worst_pair $::pairs_table {{ab a b} {ad a d}}} "*ad: no column d in the table"
+}
+
+# Reads
+
+test dark_subtract_pedestal {
+    set signals [measure::dark_subtract {0 0.300 100 0.312 1000 0.420}]
+    same [dict keys $signals] {100 1000}
+    near [dict get $signals 100] 0.012 1e-9
+    near [dict get $signals 1000] 0.120 1e-9
+}
+
+test ratio_pedestal {
+    near [measure::ratio {0 0.300 100 0.312 1000 0.420} 1000 100] 10.0 1e-9
+    near [measure::ratio {1000 0.420 100 0.312 0 0.300} 1000 100] 10.0 1e-9
+    near [measure::ratio {0 0.300 100 0.312 1000 0.420} 100 1000] 0.1 1e-9
+}
+
+test ratio_falling_output {
+    near [measure::ratio {1000 1.380 0 1.500 100 1.488} 1000 100] 10.0 1e-9
+}
+
+test dark_missing_zero_read {
+    raises {measure::dark_subtract {100 0.312 1000 0.420}} "*no read at 0 e-"
+    raises {measure::ratio {100 0.312 1000 0.420} 1000 100} "*no read at 0 e-"
+}
+
+test dark_only_zero_read {
+    raises {measure::dark_subtract {0 0.300}} "*no signal read"
+}
+
+test dark_twice_same_charge {
+    raises {measure::dark_subtract {0 0.300 0.0 0.301 100 0.312}} "*two reads at 0.0 e-*"
+}
+
+test ratio_missing_read {
+    raises {measure::ratio {0 0.300 100 0.312 1000 0.420} 500 100} "*no signal read at 500 e-"
+}
+
+test ratio_no_low_signal {
+    raises {measure::ratio {0 0.300 100 0.300 1000 0.420} 1000 100} "*100 e- has no signal"
+}
+
+test conversion_gain_both_directions {
+    near [measure::conversion_gain 0.300 0.420 1000] 120.0 1e-9
+    near [measure::conversion_gain 2.000 1.850 1000] 150.0 1e-9
+}
+
+test conversion_gain_bad_electrons {
+    raises {measure::conversion_gain 0.3 0.42 0} "*electrons 0.0 is not positive"
+    raises {measure::conversion_gain 0.3 0.42 -100} "*not positive"
+    raises {measure::conversion_gain 0.3 0.4x2 100} "*\"0.4x2\" is not a finite number"
+}
+
+# Noise
+
+test integrate_psd_rc {
+    lassign [rc_spectrum 20] freqs psd
+    near [expr {[measure::integrate_psd $freqs $psd] ** 2}] [ktc 300] 0.01
+}
+
+test cds_rc_long_interval {
+    lassign [rc_spectrum 20] freqs psd
+    near [expr {[measure::cds_noise $freqs $psd 2.5e-6] ** 2}] [cds_variance 2.5e-6 300] 0.01
+}
+
+test cds_rc_short_interval {
+    lassign [rc_spectrum 20] freqs psd
+    near [expr {[measure::cds_noise $freqs $psd 50e-9] ** 2}] [cds_variance 50e-9 300] 0.01
+}
+
+test cds_rc_interval_off_by_two {
+    lassign [rc_spectrum 20] freqs psd
+    far [expr {[measure::cds_noise $freqs $psd 25e-9] ** 2}] [cds_variance 50e-9 300] 0.1
+    far [expr {[measure::cds_noise $freqs $psd 100e-9] ** 2}] [cds_variance 50e-9 300] 0.1
+}
+
+# At 5 points a decade the weight swings many times between two points above 1/ts
+test cds_rc_coarse_grid {
+    lassign [rc_spectrum 5] freqs psd
+    near [expr {[measure::cds_noise $freqs $psd 2.5e-6] ** 2}] [cds_variance 2.5e-6 300] 0.02
+    near [expr {[measure::cds_noise $freqs $psd 50e-9] ** 2}] [cds_variance 50e-9 300] 0.02
+}
+
+# White noise from 1 MHz to 1 GHz with ts = 1 us puts both points on zeros of
+# the weight, so a weight sampled at the points would give nothing.
+test cds_weight_between_points {
+    near [expr {[measure::cds_noise {1e6 1e9} {1e-8 1e-8} 1e-6] ** 2}] [expr {2 * 1e-16 * (1e9 - 1e6)}] 1e-6
+}
+
+test noise_ngspice_rc {
+    set spectrum [measure::read_table [case rc_noise.txt]]
+    set freqs [dict get $spectrum frequency]
+    set psd [dict get $spectrum onoise_spectrum]
+    set total [dict get [measure::read_log [case rc_step.log] {onoise_total}] onoise_total]
+    near [measure::integrate_psd $freqs $psd] $total 1e-4
+    near [expr {[measure::integrate_psd $freqs $psd] ** 2}] [ktc 300.15] 0.02
+    near [expr {[measure::cds_noise $freqs $psd 50e-9] ** 2}] [cds_variance 50e-9 300.15] 0.02
+}
+
+test noise_bad_input {
+    raises {measure::cds_noise {1 10 5} {1e-8 1e-8 1e-8} 1e-6} "*positive and ascending*"
+    raises {measure::cds_noise {0 10 100} {1e-8 1e-8 1e-8} 1e-6} "*positive and ascending*"
+    raises {measure::cds_noise {1 10 100} {1e-8 -1e-8 1e-8} 1e-6} "*negative density*"
+    raises {measure::cds_noise {1 10 100} {1e-8 1e-8} 1e-6} "*3 frequencies but 2 densities"
+    raises {measure::cds_noise {1 10 100} {1e-8 1e-8 1e-8} 0} "*ts 0.0 is not positive"
+    raises {measure::integrate_psd {1 10 100} {1e-8 nan 1e-8}} "*\"nan\" is not a finite number"
+}
+
+# Statistics
+
+test stats_known {
+    set result [measure::stats {1 2 3 4}]
+    near [dict get $result mean] 2.5 1e-12
+    near [dict get $result sigma] [expr {sqrt(5.0 / 3)}] 1e-12
+    near [dict get $result min] 1 1e-12
+    near [dict get $result max] 4 1e-12
+}
+
+test stats_bad_input {
+    raises {measure::stats {1.5}} "*at least two values*"
+    raises {measure::stats {}} "*no data"
+    raises {measure::stats {1 Inf}} "*\"Inf\" is not a finite number"
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

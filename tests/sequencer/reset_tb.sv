@@ -1,0 +1,71 @@
+// Reset test of the read sequencer from unknown inputs
+
+module reset_tb;
+
+    timeunit 1ns;
+    timeprecision 1ps;
+
+    localparam realtime PERIOD = 100ns;
+    localparam int      NUM_OUTPUTS = 10;
+
+    logic clk;
+    logic reset_n;
+    logic start;
+    logic tx_en;
+
+    logic [NUM_OUTPUTS-1:0] outputs;
+    logic [NUM_OUTPUTS-1:0] seen_unknown = '0;
+    bit                     checking = 1'b0;
+    int                     seed = 11;
+
+    sequencer dut (
+        .clk(clk), .reset_n(reset_n), .start(start), .tx_en(tx_en),
+        .rst(outputs[0]), .tx(outputs[1]), .sel(outputs[2]), .col_en(outputs[3]), .az(outputs[4]),
+        .shr_b(outputs[5]), .shr_t(outputs[6]), .shs_b(outputs[7]), .shs_t(outputs[8]), .done(outputs[9])
+    );
+
+    // Any X or Z counts once per output
+    always @(outputs or negedge clk or posedge checking)
+        if (checking)
+            for (int i = 0; i < NUM_OUTPUTS; i++)
+                if ($isunknown(outputs[i]))
+                    seen_unknown[i] = 1'b1;
+
+    // Clock that starts from X
+    initial begin
+        clk = 1'bx;
+        #(PERIOD * 1.3);
+        clk = 1'b0;
+        forever #(PERIOD / 2) clk = !clk;
+    end
+
+    initial begin
+        reset_n = 1'bx;
+        start = 1'bx;
+        tx_en = 1'bx;
+        #(PERIOD * 3.45);
+
+        // Reset between clock edges, with start still unknown
+        reset_n = 1'b0;
+        #1;
+        checking = 1'b1;
+        #(PERIOD * 3);
+
+        // Idle after release with tx_en left unknown, which a quiet sequencer never samples
+        start = 1'b0;
+        #(PERIOD * 2);
+        reset_n = 1'b1;
+        #(PERIOD * 20);
+
+        // One read of a random kind, to show that no unknown was held inside
+        tx_en = $random(seed);
+        start = 1'b1;
+        #PERIOD;
+        start = 1'b0;
+        #(PERIOD * 80);
+
+        $display("unknown_outputs = %0d", $countones(seen_unknown));
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,181 @@
+// Self-checking testbench of the read sequencer against its window table
+
+module sequencer_tb;
+
+    timeunit 1ns;
+    timeprecision 1ps;
+
+    localparam realtime PERIOD = 100ns;
+    localparam int      NUM_OUTPUTS = 10;
+
+    logic clk = 1'b0;
+    logic reset_n;
+    logic start = 1'b0;
+    logic tx_en = 1'b1;
+
+    logic rst, tx, sel, col_en, az, shr_b, shr_t, shs_b, shs_t, done;
+
+    sequencer dut (
+        .clk(clk), .reset_n(reset_n), .start(start), .tx_en(tx_en),
+        .rst(rst), .tx(tx), .sel(sel), .col_en(col_en), .az(az),
+        .shr_b(shr_b), .shr_t(shr_t), .shs_b(shs_b), .shs_t(shs_t), .done(done)
+    );
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // Window table in us from start, where done holds until the next start
+    string names[NUM_OUTPUTS] = '{"rst", "tx", "sel", "col_en", "az", "shr_b", "shr_t", "shs_b", "shs_t", "done"};
+    bit    idle[NUM_OUTPUTS]     = '{1, 0, 0, 0, 1, 1, 0, 1, 0, 0};
+    real   begin_us[NUM_OUTPUTS] = '{1.0, 4.3, 0.0, 0.0, 2.5, 4.0, 2.6, 6.5, 4.3, 6.7};
+    real   end_us[NUM_OUTPUTS]   = '{7.0, 4.9, 7.0, 7.0, 7.0, 4.2, 4.1, 6.7, 6.6, 1.0e9};
+
+    localparam real READ_US = 7.0;
+
+    // Reference state
+    // A read runs from the edge that takes start until 7.0 us later, and a start at that last edge
+    // is still inside the read, so every pair of reads is separated by at least one idle clock.
+    int  failures = 0;
+    int  seed = 7;
+    int  clocks_since_start = -1;
+    bit  read_transfer = 1'b0;
+    bit  read_active = 1'b0;
+
+    always @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            clocks_since_start = -1;
+            read_active = 1'b0;
+        end else begin
+            if (clocks_since_start >= 0)
+                clocks_since_start++;
+            if (start && !read_active) begin
+                clocks_since_start = 0;
+                read_transfer = tx_en;
+            end
+            read_active = clocks_since_start >= 0 && clocks_since_start * 0.1 < READ_US - 0.05;
+        end
+    end
+
+    function automatic bit expected(int index);
+        real t_us;
+        bit  asserted;
+        if (!reset_n || clocks_since_start < 0)
+            return idle[index];
+        t_us = clocks_since_start * 0.1 + 0.05;
+        if (t_us > READ_US && names[index] != "done")
+            return idle[index];
+        asserted = t_us > begin_us[index] && t_us < end_us[index];
+        if (names[index] == "tx" && !read_transfer)
+            asserted = 1'b0;
+        return asserted ? !idle[index] : idle[index];
+    endfunction
+
+    function automatic logic actual(int index);
+        case (index)
+            0: return rst;
+            1: return tx;
+            2: return sel;
+            3: return col_en;
+            4: return az;
+            5: return shr_b;
+            6: return shr_t;
+            7: return shs_b;
+            8: return shs_t;
+            default: return done;
+        endcase
+    endfunction
+
+    task automatic check_outputs();
+        for (int i = 0; i < NUM_OUTPUTS; i++) begin
+            if (actual(i) !== expected(i)) begin
+                failures++;
+                if (failures <= 20)
+                    $display("mismatch at %0.1f ns: %s is %b, expected %b (clock %0d of the read)",
+                             $realtime, names[i], actual(i), expected(i), clocks_since_start);
+            end
+        end
+    endtask
+
+    // Check in the middle of every clock
+    always @(negedge clk)
+        check_outputs();
+
+    // Stimulus helpers
+    task automatic wait_clocks(int count);
+        repeat (count) @(negedge clk);
+    endtask
+
+    task automatic pulse_start(bit transfer);
+        @(negedge clk);
+        start = 1'b1;
+        tx_en = transfer;
+        @(negedge clk);
+        start = 1'b0;
+    endtask
+
+    initial begin
+        reset_n = 1'b0;
+
+        // Reset and idle
+        #(PERIOD * 2.3);
+        check_outputs();
+        reset_n = 1'b1;
+        wait_clocks(5);
+
+        // Normal read
+        pulse_start(1'b1);
+        wait_clocks(75);
+
+        // Reset-reset read
+        pulse_start(1'b0);
+        wait_clocks(75);
+
+        // Start during a read, at its last edge, and tx_en moving inside the read
+        pulse_start(1'b1);
+        wait_clocks(20);
+        pulse_start(1'b0);
+        tx_en = 1'b0;
+        wait_clocks(47);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        tx_en = 1'b1;
+        wait_clocks(10);
+
+        // Back-to-back reads at the first edge that takes start
+        pulse_start(1'b1);
+        wait_clocks(69);
+        pulse_start(1'b0);
+        wait_clocks(69);
+        pulse_start(1'b1);
+        wait_clocks(80);
+
+        // Reset in the middle of a read, between clock edges
+        pulse_start(1'b1);
+        wait_clocks(44);
+        #(PERIOD / 4);
+        reset_n = 1'b0;
+        #1;
+        check_outputs();
+        wait_clocks(3);
+        reset_n = 1'b1;
+        wait_clocks(5);
+        pulse_start(1'b1);
+        wait_clocks(75);
+
+        // Random gaps, kinds and stray starts
+        for (int read = 0; read < 20; read++) begin
+            pulse_start($unsigned($random(seed)) % 2);
+            repeat (60 + $unsigned($random(seed)) % 20) begin
+                @(negedge clk);
+                start = $unsigned($random(seed)) % 16 == 0;
+                tx_en = $unsigned($random(seed)) % 2;
+            end
+            start = 1'b0;
+        end
+        wait_clocks(80);
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
