@@ -16,6 +16,9 @@ set run $env(SIGNOFF_DIR)
 set hold_after 7.8e-6
 # Settled means within this of the held output to the end of the read
 set settle_band 0.5e-3
+# Bottom-plate edges after each start: the sequencer's window plus the bridge and shifter delay
+set reset_edge 4.002e-6
+set signal_edge 6.502e-6
 
 # A saved node is written as NET or v(NET), depending on how it was saved
 proc Column {table net} {
@@ -43,6 +46,7 @@ if {[catch {
     # held outputs and read time
     set reads [dict create]
     set longest 0.0
+    set cds_error 0.0
     foreach k {0 1 2} {
         set start [dict get $log read_start_$k]
         set stop [expr {$start + $hold_after}]
@@ -58,7 +62,14 @@ if {[catch {
         set settled [measure::settle_time $window_t $window_v $start $settle_band]
         set longest [expr {max($longest, $settled - $start)}]
         puts [format "held_%d_v = %.6f" $k $value]
+
+        # the held difference against the amplifier at the two bottom-plate edges
+        set amp [dict get $wave v(amp)]
+        set sampled [expr {[measure::value_at $times $amp [expr {$start + $signal_edge}]]
+                           - [measure::value_at $times $amp [expr {$start + $reset_edge}]]}]
+        set cds_error [expr {max($cds_error, abs($value - $sampled))}]
     }
+    puts [format "cds_error_mv = %.4f" [expr {$cds_error * 1e3}]]
     set signals [measure::dark_subtract $reads]
     puts [format "signal_100_v = %.6f" [dict get $signals 100]]
     puts [format "signal_1000_v = %.6f" [dict get $signals 1000]]

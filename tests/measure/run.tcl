@@ -410,5 +410,106 @@ test stats_bad_input {
     raises {measure::stats {1 Inf}} "*\"Inf\" is not a finite number"
 }
 
+# Netlist flattening
+
+package require netlist 1.0
+
+proc netlist_case {name} {
+    return [file join $::root tests cases netlist $name]
+}
+
+test netlist_flatten_two_levels {
+    set subckts [netlist::read_subckts [list [netlist_case two_level.spice]]]
+    set leaves [netlist::flatten $subckts outer x {p q 0}]
+    same [llength $leaves] 6
+    same [lindex $leaves 0] {x.xi1.xm1 sg13_hv_nmos {p x.mid 0 0}}
+    same [lindex $leaves 1] {x.xi1.xm2 sg13_hv_pmos {p x.mid x.mid 0}}
+    same [lindex $leaves 2] {x.xi1.xc1 cap_cmim {p 0}}
+    same [lindex $leaves 3] {x.xi2.xm1 sg13_hv_nmos {x.mid q 0 0}}
+}
+
+test netlist_pairs_skip_shorted_terminals {
+    set subckts [netlist::read_subckts [list [netlist_case two_level.spice]]]
+    set pairs [netlist::mos_pairs [netlist::flatten $subckts outer x {p q 0}] {sg13_hv_nmos sg13_hv_pmos}]
+    same [llength $pairs] 20
+    same [lindex $pairs 0] {{x.xi1.xm1 dg} p x.mid}
+    same [lsearch -all -inline -index 0 $pairs {x.xi1.xm2 gs}] {}
+    same [lsearch -inline -index 0 $pairs {x.xi2.xm2 sb}] {{x.xi2.xm2 sb} q 0}
+}
+
+test netlist_bad_input {
+    raises {netlist::read_subckts [list [netlist_case no_such.spice]]} "*no file*"
+    raises {netlist::read_subckts [list [netlist_case unterminated.spice]]} "*ends inside .subckt open"
+    set subckts [netlist::read_subckts [list [netlist_case two_level.spice]]]
+    raises {netlist::flatten $subckts missing x {a b}} "*no subcircuit missing"
+    raises {netlist::flatten $subckts outer x {p q}} "*connects 2 nets to outer, which has 3 ports"
+    set short [netlist::read_subckts [list [netlist_case three_terminals.spice]]]
+    raises {netlist::mos_pairs [netlist::flatten $short short x {a b 0}] sg13_hv_nmos} "*has 3 terminals, not 4"
+}
+
+# Bench post steps, run as signoff runs them
+
+proc post {script folder} {
+    set command [list env SIGNOFF_DIR=$folder tclsh [file join $::root benches measure $script]]
+    set status [catch {exec {*}$command 2>@1} output]
+    return [list $status $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no $name in: $output"
+    }
+    return $value
+}
+
+test post_gain64_known_gain {
+    lassign [post gain64_post.tcl [file join $::root tests cases posts gain64]] status output
+    same $status 0
+    near [figure $output closed_loop_gain] 62.72 1e-4
+    near [figure $output gain_error_pct] -2.0 1e-3
+}
+
+test post_cg_known_gain {
+    lassign [post cg_post.tcl [file join $::root tests cases posts cg]] status output
+    same $status 0
+    near [figure $output cg_uv_per_e] 95.0 1e-4
+    near [figure $output cg_sn_uv_per_e] 103.0 1e-4
+    near [figure $output transfer_error_pct] [expr {(103.0 / 104.4 - 1) * 100}] 1e-3
+}
+
+test post_noise_known_answer {
+    set folder [file join [pwd] build tests posts noise]
+    file mkdir $folder
+    lassign [rc_spectrum 20] freqs psd
+    set channel [open [file join $folder noise_spectra.txt] w]
+    puts $channel "frequency frequency onoise_r1 onoise_r1_thermal onoise_spectrum"
+    foreach f $freqs p $psd {
+        puts $channel "$f $f $p $p $p"
+    }
+    close $channel
+    set channel [open [file join $folder run.log] w]
+    puts $channel "out_uv_per_e = 50.0"
+    puts $channel "sn_current_fa = 200.0"
+    close $channel
+    lassign [post noise_post.tcl $folder] status output
+    same $status 0
+    near [figure $output read_noise_e] [expr {sqrt([cds_variance 2.5e-6 300.0]) / 50e-6}] 0.01
+    near [figure $output follower_gate_current_fa] 200.0 1e-6
+}
+
+test post_missing_input_fails {
+    set empty [file join [pwd] build tests posts empty]
+    file mkdir $empty
+    foreach script {read_post.tcl cg_post.tcl gain64_post.tcl noise_post.tcl} {
+        lassign [post $script $empty] status output
+        if {$status == 0} {
+            error "$script exited 0 on an empty run folder"
+        }
+        if {[catch {exec tclsh [file join $::root benches measure $script] 2>@1}] == 0} {
+            error "$script exited 0 without SIGNOFF_DIR"
+        }
+    }
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

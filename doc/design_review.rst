@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any design work, and again after the
+first simulations changed it. The first table holds the faults found in the plan. Each row
+names the test or run in this tree that covers it, or says plainly that none does yet.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - Both plates of each sample capacitor float after its top-plate gate opens, so the held
+       value sits on a few fF of parasitics: 1 to 3.5 mV of offset sigma and a level-dependent
+       gain error.
+     - blocker
+     - Each bottom-plate switch closes again one clock after its top-plate gate opens and stays
+       closed through the hold (sequencer windows, cds.spice).
+     - offset bench, 30 mismatch samples (column_offset row); the read bench's held outputs.
+       The read bench does not yet compare outs minus outr with the amplifier difference at the
+       two sample instants.
+   * - With no row selected nothing holds the column line; leakage or a level shifter that powers
+       up with col_en on takes it to VDDA, and the next select puts about 2.7 V across the
+       thin-oxide follower.
+     - blocker
+     - NMOS clamp of the line to vsfd while col_en is low (csrc.spice), level shifters that power
+       up with their outputs low (level_shift.spice), a row bounding the follower's pairs at 1.5 V.
+     - read bench from the idle state at every corner (follower_rating row). The run with the
+       line started at VDDA and the power-up ramp with VDDL absent have not been run.
+   * - The select closes before rst, so a bright pixel's sense node near 0.4 V meets a line at
+       2.2 V: 1.8 V gate to source.
+     - major
+     - rst stays on while the row is idle and opens 1 us after the select (sequencer).
+     - sequencer bench (sequencer_bench row) checks the windows. The transient with sn started
+       at 0.4 V has not been run.
+   * - The follower's 2 nm oxide leaks into the floating sense node; its shot noise over the
+       sampling interval and its drift use up noise and range.
+     - blocker
+     - Sampling interval 2.5 us, gate current in the noise budget.
+     - noise bench prints the follower gate current and its noise share at each corner. At
+       6 uA and L = 1 um it is about 4 pA at tt, far above the plan's 0.2 pA, and it is the
+       main reason the read_noise row is unmet (signoff/pending).
+   * - The 1.0 e- flicker allocation cannot be met at any follower size.
+     - blocker
+     - Flicker rebudgeted at 2.4 e-, the 1.5 e- stretch stated to lie below the floor.
+     - noise bench per-device listing. The sweep of follower length has not been run.
+   * - The thermal lines left out the select switch and the bias mirrors' diode noise.
+     - major
+     - Select W of 1 um, long-L mirrors with MIM capacitors on their diode nodes.
+     - noise bench per-device listing (the column source mirror is the second contributor).
+   * - In .noise the summing node and sense node have no DC path, so the operating point drifts
+       and the figure could pass on a dead circuit.
+     - blocker
+     - Levels from a short transient, floating nodes held without noise, the bench fails when
+       the amplifier output is out of range.
+     - noise bench (holds through 1e13 H with a noiseless 1e13 ohm, range check before .noise);
+       stability bench prints its operating levels.
+   * - The tx pedestal, rst feedthrough and signal were not budgeted against the output range
+       or the follower's saturation; gain 64 can clip.
+     - major
+     - Sense-node excursion budget, conversion gain capped, output reset level as a fallback.
+     - cg bench prints the pedestal; gain64 bench prints the amplifier's extremes. Gain 64 does
+       clip: the follower's gate current charges the sense node by 9 to 20 mV between the two
+       samples, which is 0.6 to 1.3 V at the output (gain64_accuracy in signoff/pending).
+   * - A conversion gain from one 1000 e- transfer counts the pedestal as signal.
+     - major
+     - Conversion gain, gain and ratio are always dark-subtracted.
+     - measurement tests (dark_subtract and ratio with a known pedestal, a missing 0 e- read
+       fails); cg, gain64 and read benches dark-subtract.
+   * - At ff_hot the thick-oxide devices see 3.63 V, above the kit's 3.3 V rating.
+     - major
+     - Rated lengths (NMOS L >= 0.6 um, PMOS L >= 0.5 um) wherever a full-supply pair is
+       seen; recorded as a kit-rating exception.
+     - read bench prints the largest thick-oxide terminal pair with its device at every corner.
+       The overload read at gain 64 has not been run.
