@@ -68,6 +68,8 @@ echo "read_electrons_0 = 0"
 echo "read_electrons_1 = 100"
 echo "read_electrons_2 = 1000"
 wrdata read_wave.txt v(outs) v(outr) v(sn) v(xcol.xcore.xpix.src) v(vsfd) v(col) v(sum) v(amp) v(done)
+* thick-oxide pairs are judged on the 10 ns grid, which keeps the table small
+linearize
 wrdata read_nodes.txt all
 .endc
 .end

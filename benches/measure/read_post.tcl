@@ -93,7 +93,7 @@ if {[catch {
     puts [format "sf_stress_v = %.4f" $value]
     puts [format "follower's largest pair: %s, %.3f V at %.3f us" $label $value [expr {$when * 1e6}]]
 
-    # thick-oxide devices, every sample of the run
+    # thick-oxide devices, on the 10 ns grid of read_nodes.txt
     set subckts [netlist::read_subckts [lsort [glob -directory cells *.spice]]]
     set column ""
     foreach line [netlist::Lines benches/read.sp] {
