@@ -79,3 +79,58 @@ Review of the plan
        seen; recorded as a kit-rating exception.
      - read bench prints the largest thick-oxide terminal pair with its device at every corner.
        The overload read at gain 64 has not been run.
+
+Review of the changed plan
+--------------------------
+
+After the first simulations the column source went to 6 uA with current steering, vrst and
+vsfd moved to 1.1 V, and the follower became W 0.15 um, L 1 um. A reviewer who was given only
+the specification and the changed plan worked cases through it with ngspice runs of its own
+(a bench of its own around the column cells, with a simpler photodiode than the project's).
+Its findings follow, with what the project's own benches show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - The follower's gate current at 6 uA and VSG 1.2 to 1.26 V is 1.2 pA at ss_cold, about
+       4 pA at tt and 15 pA at ff_hot. Its shot noise over the 2.5 us interval alone is 4.3 to
+       15 e-, against the 3 e- row. The plan's original device already draws 0.5 pA at tt.
+     - blocker
+     - Choose the follower for low gate current (for example 0.3/0.5 um at 3 uA, 0.57 pA at tt),
+       shorten the sampling interval, and put this term first in the noise budget.
+     - noise bench per-device listing: 9.1 e- at tt, gate terms 5.5 and 4.0 e- next to 5.9 e- of
+       flicker. Not fixed; read_noise is in signoff/pending and doc/notes has the trade.
+   * - The same current lifts the sense node by 5 to 27 mV between the samples, so the amplifier,
+       reset at the summing-node level, runs into its lower rail: gain 64 fails and the gain-8
+       ratio fails when hot in the reviewer's bench.
+     - blocker
+     - Lower the gate current and reset the amplifier output to a mid-range reference.
+     - gain64 bench (gain64_accuracy in signoff/pending). The project's read bench, with its own
+       photodiode, meets the ratio at ff_hot (9.81), with little margin.
+   * - tx's rising edge lifts the sense node by 0.3 to 0.42 V, and the follower's source-drain
+       voltage reaches 1.52 V at ff_hot; a 10 ke- pixel at ff_hot gives 1.59 V gate-source.
+     - major
+     - A follower with lower VSG, a slower tx fall, or a higher rst low level.
+     - read bench follower_rating: 1.497 V at ff_hot, met with almost no margin. The 10 ke- read
+       has not been run.
+   * - The gain-8 ratio misses at the cold corners in the reviewer's bench (9.72 to 9.78), partly
+       at the sense node and partly because the line is still settling at the signal sample.
+     - major
+     - Remove or shrink the tx lift and recheck with a lower-VSG follower.
+     - read bench at ss_cold: 9.94 with the project's photodiode. The cold crossings have not
+       been run.
+   * - At ss_cold the column source's cascode has 62 mV across it and sits in triode; output
+       resistance falls to 38 MOhm and the current to 5.5 uA.
+     - minor
+     - Resize XCAS and XCASO so that XMAIN keeps about 0.25 V.
+     - not fixed; no bench prints the cascode's drain-source voltage yet.
+   * - The stability bench shows only the amplifying loop. The reset loop (az closed) has 51 to
+       60 deg of phase margin, least at ss_cold.
+     - minor
+     - Add the az-phase loop at both gain codes to the stability bench.
+     - not covered yet; ota_stability covers the amplifying loop at gain 1 (84 to 86 deg).

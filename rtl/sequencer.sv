@@ -1,8 +1,8 @@
 // Read sequencer of the dunlin column. A start pulse taken while idle begins a read of 70 clocks,
-// and a counter of those clocks sets each pulse by comparing against the window edges at 100 ns steps.
-// Every output is a flip-flop loaded from the next counter state, so it changes on the clock edge with
-// no decode glitch, and done rises when the held output is valid and stays high until the next start.
-// tx_en is sampled with start, so a read keeps its kind even if tx_en moves during it.
+// and a counter of those clocks sets each pulse against its window edges in 100 ns steps.
+// Every output is a flip-flop loaded from the next counter state, so it changes on the clock edge
+// without decode glitches. done rises when the held output is valid and stays high until the next
+// start, and tx_en is sampled with start, so a read keeps its kind even if tx_en moves during it.
 
 // ivlng advances Icarus in steps of the design's time precision, so the file carries a timescale.
 // With the default of 1 s the co-simulation would stall.
