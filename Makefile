@@ -5,7 +5,7 @@ CONFIG := signoff/column.toml
 
 .PHONY: all va read test clean
 
-all: sequencer va
+all: sequencer va benches/read_save.inc
 
 include rtl/rtl.mk
 
@@ -14,6 +14,11 @@ va: build/va/pinned_pd.osdi
 build/va/pinned_pd.osdi: benches/va/pinned_pd.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# The read bench saves every net on a transistor terminal of the column; the list is generated
+# from the cells and committed with its generator.
+benches/read_save.inc: benches/read.sp $(wildcard cells/*.spice) benches/measure/save_nets.tcl benches/measure/netlist.tcl
+	tclsh benches/measure/save_nets.tcl benches/read.sp $@
 
 read: all
 	$(SIGNOFF) sim $(CONFIG) read --corner tt

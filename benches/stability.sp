@@ -1,4 +1,4 @@
-* column amplifier loop stability at gain 1
+* column amplifier loop stability in its four states: amplifying and in reset, at gains 1 and 64
 
 * supplies, bias and control levels
 vsupply vdda 0 {vdd}
@@ -6,16 +6,22 @@ iota ib_ota 0 1.5u
 vaz az 0 0
 vazb az_b 0 {vdd}
 vselect select 0 {vdd}
+vselectb select_b 0 0
 
 * amplifier with the loop probe at its output
-xota sum amp_ota az az_b ib_ota vdda 0 ota
+* The amplifier's own reset switch sits between its output and its input, inside the subcircuit,
+* where the reset loop would bypass the probe. So its gate is held low here, and a copy of it outside,
+* on the far side of the probe, closes the loop in reset. The dummy switch keeps its real gate.
+xota sum amp_ota 0 az_b ib_ota vdda 0 ota
 vprobe amp_ota amp dc 0 ac 0
 iprobe 0 amp dc 0 ac 0
+xmaz_copy amp az sum 0 sg13_hv_nmos w=0.6u l=0.6u ng=1  $ copy of the amplifier's reset switch
 
-* code 63, every feedback bank selected
-xarray col sum amp select select select select select select 0 0 0 0 0 0 vdda 0 gain_array
+* code 63 (gain 1, every feedback bank selected) or code 0 (gain 64), set by vselect and vselectb
+xarray col sum amp az az_b select select select select select select select_b select_b select_b select_b
++ select_b select_b vdda 0 gain_array
 
-* CDS sample capacitor behind its top-plate gate
+* CDS sample capacitor behind its top-plate gate; 1e12 ohm while the sample switches are open
 rgate amp sample 3k
 xsample sample 0 cap_cmim w=18.2u l=18.2u
 
@@ -31,45 +37,74 @@ rhold amp sum 1e13 noisy=0
 lhold amp sum 1e13
 
 .control
+* Four states, k = 1 to 4: amplifying at gain 1 and 64, then in reset at gain 1 and 64.
+* While az is high the output is tied to the summing node, the feedback factor is near 1 and the
+* sample switches are open, so the load is lightest: that is the state most likely to ring.
 op
-let vdd_now = v(vdda)
-let amp_now = v(amp)
-let out_of_range = (amp_now lt 0.3) + (amp_now gt vdd_now - 0.5)
-echo "sum_level_v = $&v(sum)"
-echo "amp_level_v = $&amp_now"
-if out_of_range gt 0
-  echo "error: amp sits at $&amp_now V, outside 0.3 V to VDDA - 0.5 V, so the loop is not measured"
-  quit 1
+set vdd_set = "$&v(vdda)"
+foreach k 1 2 3 4
+  if $k le 2
+    alter vaz dc = 0
+    alter vazb dc = $vdd_set
+    alter rgate = 3k
+    set phase = amplifying
+  else
+    alter vaz dc = $vdd_set
+    alter vazb dc = 0
+    alter rgate = 1e12
+    set phase = reset
+  end
+  if $k eq 1 or $k eq 3
+    alter vselect dc = $vdd_set
+    alter vselectb dc = 0
+    set gain = 1
+  else
+    alter vselect dc = 0
+    alter vselectb dc = $vdd_set
+    set gain = 64
+  end
+  echo "state $k: $phase at gain $gain"
+  op
+  let vdd_now = v(vdda)
+  let amp_now = v(amp)
+  let out_of_range = (amp_now lt 0.3) + (amp_now gt vdd_now - 0.5)
+  echo "sum_level_v = $&v(sum)"
+  echo "amp_level_v = $&amp_now"
+  if out_of_range gt 0
+    echo "error: in state $k amp sits at $&amp_now V, outside 0.3 V to VDDA - 0.5 V, so the loop is not measured"
+    quit 1
+  end
+
+  * voltage injection
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 40 1 1g
+  let loop_voltage = -v(amp_ota) / v(amp)
+  set voltage_plot = "$curplot"
+
+  * current injection
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 40 1 1g
+  let loop_current = -i(vprobe) / (i(vprobe) + 1)
+
+  * Middlebrook's combination of the two injections
+  let loop = ({$voltage_plot}.loop_voltage * loop_current - 1) / ({$voltage_plot}.loop_voltage + loop_current + 2)
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  let ugf_hz = -1
+  meas ac ugf_hz when loop_db = 0 fall = 1
+  if ugf_hz lt 0
+    echo "error: in state $k the loop gain never falls through 0 dB, so there is no phase margin"
+    quit 1
+  end
+  meas ac phase_at_ugf find loop_phase at = ugf_hz
+  let phase_margin = 180 + phase_at_ugf
+  let ugf_mhz = ugf_hz / 1e6
+  meas ac dc_loop_gain_db find loop_db at = 100
+  echo "ugf_mhz = $&ugf_mhz"
+  * every state is judged: each value printed under this name is held to the row
+  echo "phase_margin_deg = $&phase_margin"
 end
-
-* voltage injection
-alter @vprobe[acmag] = 1
-alter @iprobe[acmag] = 0
-ac dec 40 1 1g
-let loop_voltage = -v(amp_ota) / v(amp)
-set voltage_plot = "$curplot"
-
-* current injection
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 40 1 1g
-let loop_current = -i(vprobe) / (i(vprobe) + 1)
-
-* Middlebrook's combination of the two injections
-let loop = ({$voltage_plot}.loop_voltage * loop_current - 1) / ({$voltage_plot}.loop_voltage + loop_current + 2)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-let ugf_hz = -1
-meas ac ugf_hz when loop_db = 0 fall = 1
-if ugf_hz lt 0
-  echo "error: the loop gain never falls through 0 dB, so there is no phase margin"
-  quit 1
-end
-meas ac phase_at_ugf find loop_phase at = ugf_hz
-let phase_margin = 180 + phase_at_ugf
-let ugf_mhz = ugf_hz / 1e6
-meas ac dc_loop_gain_db find loop_db at = 100
-echo "ugf_mhz = $&ugf_mhz"
-echo "phase_margin_deg = $&phase_margin"
 .endc
 .end

@@ -133,4 +133,67 @@ Its findings follow, with what the project's own benches show.
        60 deg of phase margin, least at ss_cold.
      - minor
      - Add the az-phase loop at both gain codes to the stability bench.
-     - not covered yet; ota_stability covers the amplifying loop at gain 1 (84 to 86 deg).
+     - fixed: the stability bench now runs both loops at both gain codes, and a load switched
+       onto amp during reset lifts the reset loop (see the second review below).
+
+Second review of the plan
+-------------------------
+
+A second reader worked four cases from the plan and the specification alone, without
+simulating. Each case was then run here in the shortest way that shows it, where a circuit
+exists to run. All four held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - The plan has one configuration of kind models. Its rows judge the schematic, so a drawn
+       sense node with 0.4 fF more wiring, or a layout with an LVS fault, would still pass the
+       conversion gain, read noise and gain-64 rows that must hold on the extracted core. The
+       plan's "extracted netlist in every row" also clashes with the offset row, which is held
+       on schematic transistors under mismatch.
+     - major
+     - A configuration of kind analog for the drawn core, with DRC, LVS and the extracted rows
+       including the sense node's coupling capacitances; the offset row stays on the schematic
+       in column.toml.
+     - not built yet: the layout is not drawn. The rule is written into the layout row of
+       signoff/pending.
+   * - A deselected feedback capacitor whose summing-side plate floats is driven below ground
+       when the tx edge sends amp to its lower rail at gain 8; its off select switch then
+       conducts from the summing node between the two samples, and the loss depends on idle
+       time and temperature.
+     - major
+     - Tie the summing-side plate of each deselected bank to amp.
+     - already handled: each bank's plate is tied to amp by a transmission gate while it is
+       deselected (gain_array.spice), so no plate floats and the select switch never sees a
+       positive gate-source voltage. Read bench at tt (`signoff sim signoff/column.toml read
+       --corner tt`, three reads at gain 8 after 4 us and 8 us of idle), its saved nodes read
+       back: amp does fall to 64 mV while tx is high, the three deselected plates follow it
+       (lowest 64 mV, never below ground), and their select switches see at most -64 mV
+       gate-source. Dark reads after a long idle and reads at gain 64 were not run for this
+       case; with no floating plate, idle time has nothing to act on. The gain64 bench is
+       limited by the follower's gate current (gain64_accuracy in signoff/pending).
+   * - The plan's own gate current, 0.2 pA over 2.5 us, gives 1.77 e- of shot noise where the
+       budget allows 1.2 e-; the total is 3.1 e-, above the 3.0 e- row. A 0.36 us time constant
+       also leaves about 1.1 % of settling error at gain 64 after 1.6 us, which the gain budget
+       leaves out.
+     - blocker
+     - A follower with lower source-gate voltage, down to 0.09 pA at every corner; settling in
+       the gain-64 budget.
+     - still open, and worse than the case: the follower draws 3.9 pA at tt (noise bench), and
+       read_noise (9.14 e- at tt) and gain64_accuracy stay in signoff/pending. The gain64
+       bench prints the amplifier's own settled and 1.6 us gain errors, -0.2 % and -1.7 % at tt.
+   * - The stability bench shows only the amplifying loop at gain 1. In reset the feedback
+       factor is near 1 and both sample switches are open, so the crossover is several times
+       higher and the margin lower, although the amplifier is in this state at idle and in
+       every read.
+     - major
+     - Run the stability bench in reset too, at gains 1 and 64, and judge the lowest margin.
+     - fixed: the stability bench runs four states and every value is judged. In reset the
+       margin was 55.3 deg at tt; a 0.5 pF load switched onto amp during reset (gain_array.spice,
+       design note on the amplifier reset loop) brings the lowest of all states to 67.5 deg at
+       ss_cold.

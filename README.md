@@ -60,7 +60,7 @@ at its signal level before the signal sample at 6.5 us. outr and outs hold the t
 | other rows | cells/pixel_rows.spice | 1023 off select devices and followers, 1.2 pF of line |
 | column source | cells/csrc.spice | cascoded PMOS mirror, 6 uA from ib_sf = 1 uA, steered into vsfd while disabled, line clamped to vsfd |
 | amplifier | cells/ota.spice | cascoded common source with two-level cascodes, 15 uA branch, 81 to 88 dB, NMOS reset switch with a half-size dummy |
-| gain array | cells/gain_array.spice | 64 unit MIM caps in, 1 + 63 switched units in feedback, gain 64/(1 + code) |
+| gain array | cells/gain_array.spice | 64 unit MIM caps in, 1 + 63 switched units in feedback, gain 64/(1 + code), deselected banks tied to amp, a 0.5 pF load on amp during reset for the reset loop's phase margin |
 | double sampling | cells/cds.spice | two 0.49 pF MIM caps, top-plate transmission gates, bottom-plate switches to ground |
 | level shifter | cells/level_shift.spice | cross-coupled, MIM caps that make it power up with its output low |
 | sequencer | rtl/sequencer.sv | 7-bit counter and registered window compares from a 10 MHz clock |
