@@ -38,7 +38,7 @@ XCORE col pd sn sum amp rst tx sel_b col_en col_en_b az az_b vrst vsfd ib_sf ib_
 XROWS col vrst vsfd vdda 0 pixel_rows
 * Cin of the gain array, 64 units, on the held summing node
 Vg gon 0 {vdd}
-XGAIN col sum amp az az_b gon gon gon gon gon gon 0 0 0 0 0 0 vdda 0 gain_array
+XGAIN col sum amp az gon gon gon gon gon gon 0 0 0 0 0 0 vdda 0 gain_array
 
 .control
 let starts = vector(3)

@@ -67,6 +67,11 @@ Rswsum sum suml 1e15 noisy=0
 Lsum suml servo 1e13
 Rsum sum servo 1e13 noisy=0
 Vservo servo amp dc 0
+* The gain array's reset-load plate floats while az is low too, at the reset level. It is held
+* by name inside the array at amp's level, through 1e13 H, once the 1e15 ohm is set to 1 ohm.
+Rswplate xcol.xgain.az_plate platel 1e15 noisy=0
+Lplate platel amp 1e13
+Rplate xcol.xgain.az_plate amp 1e13 noisy=0
 Routr outr 0 1e13 noisy=0
 Routs outs 0 1e13 noisy=0
 Isig 0 sn dc 0 ac 0
@@ -97,6 +102,11 @@ alter @Vsbp[pwl] = [ 0 $hi ]
 alter @Vclr[pwl] = [ 0 0 ]
 alter Rswsn = 1
 alter Rswsum = 1
+alter Rswplate = 1
+* outr holds the reset sample and floats; its level does not enter the noise at outs, but the
+* operating point needs a DC path for it, or Newton's method fails and ngspice falls back to a
+* transient operating point that is not a DC solution.
+alter Routr = 1e9
 
 op
 let sn_op = v(sn)
@@ -117,11 +127,23 @@ end
 alter Isig acmag = 1
 ac lin 1 10k 10k
 let out_uv_per_e = abs(v(outs)) * 2 * pi * 10e3 * 1.602e-19 * 1e6
+let ac_gain_10k = abs(v(outs))
+set ac_gain = "$&ac_gain_10k"
 echo "out_uv_per_e = $&out_uv_per_e"
 alter Isig acmag = 0
 
 noise v(outs) Isig dec 20 1 1g 1
 setplot previous
+* ac and noise each find their own operating point. If either fell back to a transient
+* operating point, which is not a DC solution, the two gains differ: then nothing is estimated.
+* 10 kHz is point 80 of the 20-per-decade sweep from 1 Hz.
+let noise_gain_10k = onoise_spectrum[80] / inoise_spectrum[80]
+let gain_mismatch = abs(noise_gain_10k / $ac_gain - 1)
+echo "noise_ac_gain_mismatch = $&gain_mismatch"
+if gain_mismatch gt 0.01
+  echo "error: the gain at 10 kHz differs by more than 1 % between the ac and noise runs, so their operating points differ and the noise is not estimated"
+  quit 1
+end
 set wr_vecnames
 set wr_singlescale
 wrdata noise_spectra.txt all

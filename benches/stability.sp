@@ -18,7 +18,7 @@ iprobe 0 amp dc 0 ac 0
 xmaz_copy amp az sum 0 sg13_hv_nmos w=0.6u l=0.6u ng=1  $ copy of the amplifier's reset switch
 
 * code 63 (gain 1, every feedback bank selected) or code 0 (gain 64), set by vselect and vselectb
-xarray col sum amp az az_b select select select select select select select_b select_b select_b select_b
+xarray col sum amp az select select select select select select select_b select_b select_b select_b
 + select_b select_b vdda 0 gain_array
 
 * CDS sample capacitor behind its top-plate gate; 1e12 ohm while the sample switches are open
@@ -35,6 +35,12 @@ cline col 0 1.2p
 * so the inductor pins amp to sum at DC, as after a reset, and gives way to the resistor above 1 Hz.
 rhold amp sum 1e13 noisy=0
 lhold amp sum 1e13
+
+* The gain array's reset-load plate floats while az is low and keeps the reset level, which is
+* amp's level here. It is held there the same way, by name inside the array, so the operating
+* point has a DC path for it; the hold is open above 1 Hz.
+rhold_plate amp xarray.az_plate 1e13 noisy=0
+lhold_plate amp xarray.az_plate 1e13
 
 .control
 * Four states, k = 1 to 4: amplifying at gain 1 and 64, then in reset at gain 1 and 64.

@@ -1,5 +1,5 @@
 * capacitive gain array, gain = 64 / (1 + code), with the amplifier's reset-phase load
-.subckt gain_array col sum amp az az_b g0 g1 g2 g3 g4 g5 g0_b g1_b g2_b g3_b g4_b g5_b vdda vss
+.subckt gain_array col sum amp az g0 g1 g2 g3 g4 g5 g0_b g1_b g2_b g3_b g4_b g5_b vdda vss
 
 * input capacitor
 * Every unit has its top plate toward sum. The bottom plate (Metal5) is the one coupled to the
@@ -171,12 +171,14 @@ XCf5_32 plate5 amp cap_cmim w=2u l=2u
 * reset-phase load
 * While az is high the amplifier's output is tied to its input (feedback factor near 1) and both
 * sample switches are open, so its load is lightest and its loop crosses over near 35 MHz with
-* 55 degrees of phase margin. This unit loads amp only in reset: it halves the crossover and the
-* switch's resistance adds a zero, which lifts the margin to about 70 degrees at gains 1 and 64.
-* While az is low its plate is tied to vss, so it never floats; the charge it takes from amp when
-* az rises again is made up within the reset, long before the next sample.
-XMaz_load amp az az_plate vss sg13_hv_nmos w=1u l=0.6u ng=1  $ rated length, about 3 kOhm, zero near 100 MHz
-XMaz_tie az_plate az_b vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1  $ minimum, holds a DC level only
+* 55 degrees of phase margin. This unit loads amp only while az is high: it halves the crossover,
+* and the switch's resistance adds a zero, which lifts the margin to about 75 degrees at gains
+* 1 and 64. When az falls the switch opens and the plate keeps the reset level, so the next reset
+* takes little charge. Nothing ties the plate while az is low: a tie to vss gated by the
+* complementary signal was tried first, but that signal rose before az fell, both devices
+* conducted, and the summing node lost enough charge to move amp by 0.9 V at gain 64. A plate on
+* the switched side never sees amp's swing, so it cannot be driven below ground.
+XMaz_load amp az az_plate vss sg13_hv_nmos w=0.3u l=0.6u ng=1  $ minimum: least charge into amp, about 10 kOhm sets the zero
 XCaz_load az_plate vss cap_cmim w=18.2u l=18.2u  $ 0.5 pF, bottom plate on vss
 
 * estimated wiring and bottom plates

@@ -195,5 +195,6 @@ exists to run. All four held for the plan as written.
      - Run the stability bench in reset too, at gains 1 and 64, and judge the lowest margin.
      - fixed: the stability bench runs four states and every value is judged. In reset the
        margin was 55.3 deg at tt; a 0.5 pF load switched onto amp during reset (gain_array.spice,
-       design note on the amplifier reset loop) brings the lowest of all states to 67.5 deg at
-       ss_cold.
+       design note on the amplifier reset loop) brings the lowest of all states to 75.6 deg at
+       ss_cold. It cost the gain-8 ratio at ff_hot 0.016 (9.811 to 9.795, now in
+       signoff/pending); the design note gives the runs.

@@ -15,3 +15,23 @@ and the controls are switched to their amplification-phase levels with alter aft
 transient. The levels are taken 0.1 us before the reset sample, where the amplifier sits
 near its reset level. Later in the phase the follower's gate current has already pushed
 the output to its lower rail at gain 64.
+
+## Two more nodes without a DC path (fixed)
+
+When the reset-phase load went into the gain array, the noise bench at tt printed 79,274 e-
+(first clean-clone run after that change; the run was not kept). Its ac run had found no
+DC solution (gmin and source stepping failed) and ngspice had fallen back to a transient
+operating point, which is not a DC solution: the amplifier's small-signal gain came out
+0.65 uV/e- instead of about 5,600. Two nodes were to blame. The load's plate floats at the
+reset level while az is low, and outr, holding the reset sample, floats behind its open
+gate with only 1e13 ohm to ground. Either one alone was enough to make the operating point
+fail from some starting states and not from others, so the result depended on the levels
+the transient left.
+
+Fix: the plate is held at amp's level through 1e13 H like the other nodes (by its name
+inside the gain array), and outr gets 1e9 ohm, noiseless, once the transient is done; its
+level does not enter the noise at outs. The bench now also compares the gain at 10 kHz of
+its ac run with the one inside its noise run (output over input-referred noise) and stops
+with an error when they differ by more than 1 %, so a fallback operating point in either
+run cannot pass as a figure. `signoff sim signoff/column.toml noise` afterwards: 9.14 e-
+at tt, 6.24 at ss_cold, 14.6 at ff_hot, gains agreeing to 5e-7 at tt.
