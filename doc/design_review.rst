@@ -111,7 +111,8 @@ Its findings follow, with what the project's own benches show.
      - blocker
      - Lower the gate current and reset the amplifier output to a mid-range reference.
      - gain64 bench (gain64_accuracy in signoff/pending). The project's read bench, with its own
-       photodiode, meets the ratio at ff_hot (9.81), with little margin.
+       photodiode, gave 9.81 at ff_hot at first and 9.795 once the reset-phase load was added,
+       against 9.8 (read_ratio in signoff/pending).
    * - tx's rising edge lifts the sense node by 0.3 to 0.42 V, and the follower's source-drain
        voltage reaches 1.52 V at ff_hot; a 10 ke- pixel at ff_hot gives 1.59 V gate-source.
      - major

@@ -23,22 +23,25 @@ the read from a 10 MHz clock.
 
 | row of the specification | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| conversion gain at the column line (cg bench) | >= 35 uV/e- | 95.3 | 89.9 | 98.6 | met |
-| read noise at gain 64, estimate from .noise (noise bench) | <= 3 e- rms | 9.14 | 6.22 | 14.6 | pending |
+| conversion gain at the column line (cg bench) | >= 35 uV/e- | 95.4 | 89.8 | 98.6 | met |
+| read noise at gain 64, estimate from .noise (noise bench) | <= 3 e- rms | 9.14 | 6.24 | 14.6 | pending |
 | column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.11 | | | met |
-| gain-64 error (gain64 bench) | within 3 % | -70.7 | -22.9 | -97.0 | pending |
+| gain-64 error (gain64 bench) | within 3 % | -68.8 | -22.4 | -97.3 | pending |
 | read time, 0/100/1000 e- at gain 8 (read bench) | <= 20 us | 6.71 | 6.71 | 6.70 | met |
-| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 9.94 | 9.94 | 9.81 | met |
+| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 9.94 | 9.94 | 9.795 | met at tt, pending at ff_hot |
 | follower terminal pair over the run (read bench) | <= 1.5 V | 1.37 | 1.28 | 1.50 | met |
 | column power (read bench) | <= 200 uW at tt | 90.0 | | | met |
-| amplifier phase margin at gain 1 (stability bench) | >= 60 deg | 85.6 | 83.8 | 85.3 | met |
+| amplifier phase margin, lowest of the amplifying and reset loops at gains 1 and 64 (stability bench) | >= 60 deg | 77.3 | 75.6 | 76.3 | met |
 | sequencer self-checking bench and reset test (Icarus) | 0 failures, 0 unknown | 0, 0 | | | met |
 
-Every figure is from the schematic with estimated wire loads, in the whole sign-off run of
-2026-12-20 19:25 UTC (`signoff run signoff/column.toml` on commit 5acd25d). No figure is from
-an extracted layout or from the model yet. doc/datasheet.md lists the same run row by row.
-The read noise and the gain-64 error are held back by the follower's gate current, which the
-plan underestimated (doc/notes/follower_gate_current.md).
+Every figure is from the schematic with estimated wire loads, in the clean-clone CI run that
+ended 2026-12-20 22:04 UTC (`.ci/run` on commit c26286b, whose last step is
+`signoff run signoff/column.toml`). No figure is from an extracted layout or from the model
+yet. doc/datasheet.md lists the same run row by row. The read noise and the gain-64 error are
+held back by the follower's gate current, which the plan underestimated (design note on the
+follower's gate current). The ratio at ff_hot sits on its floor and moves by about 0.01 with
+changes that leave its signal path alone (design note on the amplifier's reset loop); the
+same gate current is the likely cause of its shortfall, which no run has separated yet.
 
 Rows that are not met yet, and parts not built yet (the real-number model, the sequencer's
 flow, the drawn core and the planted faults), are listed in signoff/pending with their best

@@ -39,8 +39,10 @@ points.
 
 **Cost.** The read bench's 1000/100 e- ratio at ff_hot moved from 9.811 to 9.795 against a
 floor of 9.8. The change is in the first (dark) read alone, 0.15 mV; the same bench with
-the load's switch held off gave 9.802 and with its capacitor removed 9.791, so at ff_hot
-this figure moves by about 0.01 with any change to the netlist near the amplifier. The
+the load's switch held off gave 9.802, with its capacitor removed 9.791, and with a warm-up
+read before the dark read 9.779 (`signoff sim signoff/column.toml read --corner ff_hot` on
+copies of the tree so changed), so at ff_hot this figure moves by about 0.01 to 0.03 with
+changes that leave its signal path alone. The
 ratio at ff_hot has no margin to spare on such scatter. The likely cause of the 2 % shortfall
 at ff_hot (against 0.6 % at tt) is the follower's gate current, 13.6 pA there: if it changes
 with the sense-node level, part of it follows the signal and dark subtraction cannot remove
