@@ -126,8 +126,8 @@ end
 * volts at the held output per electron on sn, from the small-signal charge gain at 10 kHz
 alter Isig acmag = 1
 ac lin 1 10k 10k
-let out_uv_per_e = abs(v(outs)) * 2 * pi * 10e3 * 1.602e-19 * 1e6
 let ac_gain_10k = abs(v(outs))
+let out_uv_per_e = ac_gain_10k * 2 * pi * 10e3 * 1.602e-19 * 1e6
 set ac_gain = "$&ac_gain_10k"
 echo "out_uv_per_e = $&out_uv_per_e"
 alter Isig acmag = 0
@@ -137,6 +137,10 @@ setplot previous
 * ac and noise each find their own operating point. If either fell back to a transient
 * operating point, which is not a DC solution, the two gains differ: then nothing is estimated.
 * 10 kHz is point 80 of the 20-per-decade sweep from 1 Hz.
+if abs(frequency[80] / 10e3 - 1) gt 1e-6
+  echo "error: point 80 of the noise sweep is not 10 kHz, so the gains cannot be compared"
+  quit 1
+end
 let noise_gain_10k = onoise_spectrum[80] / inoise_spectrum[80]
 let gain_mismatch = abs(noise_gain_10k / $ac_gain - 1)
 echo "noise_ac_gain_mismatch = $&gain_mismatch"
