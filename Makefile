@@ -2,10 +2,11 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/column.toml
+CORE_CONFIG := signoff/column_core.toml
 
-.PHONY: all va read test clean
+.PHONY: all va gds read test follower-sweep cosim-variants clean
 
-all: sequencer va benches/read_save.inc
+all: sequencer va gds benches/read_save.inc
 
 include rtl/rtl.mk
 
@@ -15,6 +16,13 @@ build/va/pinned_pd.osdi: benches/va/pinned_pd.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# Drawn core, from the kit's PCells
+gds: build/gds/column_core.gds
+
+build/gds/column_core.gds: layout/column_core.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd output=$@
+
 # The read bench saves every net on a transistor terminal of the column; the list is generated
 # from the cells and committed with its generator.
 benches/read_save.inc: benches/read.sp $(wildcard cells/*.spice) benches/measure/save_nets.tcl benches/measure/netlist.tcl
@@ -23,10 +31,20 @@ benches/read_save.inc: benches/read.sp $(wildcard cells/*.spice) benches/measure
 read: all
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
 
+# Follower size and current against gate current and noise, at tt and ff at 105 C (needs gnuplot)
+follower-sweep:
+	tclsh benches/follower/sweep.tcl build/follower doc/follower_sweep.md doc/follower_sweep.png
+
+# Read and gain64 benches over a fixed list of gain codes and charges at tt, three ngspice runs at
+# a time (about half an hour); writes doc/cosim_variants.md and is not part of test
+cosim-variants: all
+	SIGNOFF=$(SIGNOFF) tclsh benches/cosim_variants.tcl build/cosim_variants doc/cosim_variants.md
+
 test: all
 	tclsh tests/measure/run.tcl
 	tclsh tests/sequencer/run.tcl bench
 	tclsh tests/sequencer/run.tcl reset
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -7,11 +7,16 @@ dunlin column: closed-loop gain at gain 64 from 0 and 50 e- reads
 .param q=1.602e-19
 .param t0=4u t1=12u
 
+* gain code and the charge of the signal read, which signoff sim --at can set
+.param code=0 charge=50
+.csparam code={code}
+.csparam charge={charge}
+
 * supplies, references and bias currents
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
-Vsfd vsfd 0 1.1
+Vsfd vsfd 0 0.5
 Isf ib_sf 0 1u
 Iota ib_ota 0 1.5u
 Icas ib_cas 0 1u
@@ -22,30 +27,39 @@ Vreset reset_n 0 PWL(0 {vddl} 10n {vddl} 12n 0 150n 0 152n {vddl})
 Vstart start 0 PWL(0 0 {t0-52n} 0 {t0-50n} {vddl} {t0+50n} {vddl} {t0+52n} 0
 + {t1-52n} 0 {t1-50n} {vddl} {t1+50n} {vddl} {t1+52n} 0)
 Vtxen tx_en 0 {vddl}
-XSEQ clk reset_n start tx_en rst tx sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
+XSEQ clk reset_n start tx_en rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
 
-* gain 64, code 0
-Rg0 0 g0 1k
-Rg1 0 g1 1k
-Rg2 0 g2 1k
-Rg3 0 g3 1k
-Rg4 0 g4 1k
-Rg5 0 g5 1k
+* gain 64/(1 + code), static pins through 1 kOhm
+Vg0 gs0 0 {vddl*(code - 2*floor(code/2))}
+Vg1 gs1 0 {vddl*(floor(code/2) - 2*floor(code/4))}
+Vg2 gs2 0 {vddl*(floor(code/4) - 2*floor(code/8))}
+Vg3 gs3 0 {vddl*(floor(code/8) - 2*floor(code/16))}
+Vg4 gs4 0 {vddl*(floor(code/16) - 2*floor(code/32))}
+Vg5 gs5 0 {vddl*(floor(code/32) - 2*floor(code/64))}
+Rg0 gs0 g0 1k
+Rg1 gs1 g1 1k
+Rg2 gs2 g2 1k
+Rg3 gs3 g3 1k
+Rg4 gs4 g4 1k
+Rg5 gs5 g5 1k
 
 * photodiode: shutter reset and exposure before each read
 XPD pd clr 0 photodiode
 Vclr clr 0 PWL(0 0 {t0-1.5u} 0 {t0-1.49u} {vddl} {t0-1.3u} {vddl} {t0-1.29u} 0
 + {t1-1.5u} 0 {t1-1.49u} {vddl} {t1-1.3u} {vddl} {t1-1.29u} 0)
-Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {50*q/0.1u} {t1-0.89u} {50*q/0.1u} {t1-0.88u} 0)
+Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {charge*q/0.1u} {t1-0.89u} {charge*q/0.1u} {t1-0.88u} 0)
 
-XCOL pd sn col sum amp outs outr rst tx sel col_en az shr_b shr_t shs_b shs_t
+XCOL pd sn col sum amp outs outr rst tx iso sel col_en az shr_b shr_t shs_b shs_t
 + g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda 0 column
 
 Cnexts outs 0 50f
 Cnextr outr 0 50f
 
 .control
-tran 10n 20u 0 10n
+* the largest step stays below the sequencer's output delay
+tran 10n 20u 0 2n
+echo "gain_code = $&code"
+echo "signal_electrons = $&charge"
 * the line is taken where each bottom-plate switch opens, which is where each sample is taken
 let k = 0
 while k < 2

@@ -11,7 +11,7 @@ dunlin column: read noise at gain 64, .noise weighted by the double-sampling tra
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
-Vsfd vsfd 0 1.1
+Vsfd vsfd 0 0.5
 Isf ib_sf 0 1u
 Iota ib_ota 0 1.5u
 Icas ib_cas 0 1u
@@ -29,9 +29,11 @@ Vrtp rtp 0 pwl(0 0 {t0+2.6u} 0 {t0+2.6u+2n} {hi} {t0+4.1u} {hi} {t0+4.1u+2n} 0)
 Rrtp rtp shr_t 1k
 Vrbp rbp 0 pwl(0 {hi} {t0+4u} {hi} {t0+4u+2n} 0 {t0+4.2u} 0 {t0+4.2u+2n} {hi})
 Rrbp rbp shr_b 1k
-Vtxp txp 0 pwl(0 0 {t0+4.3u} 0 {t0+4.3u+2n} {hi} {t0+4.9u} {hi} {t0+4.9u+2n} 0)
+Visop isop 0 pwl(0 0 {t0+4.1u} 0 {t0+4.1u+2n} {hi} {t0+4.7u} {hi} {t0+4.7u+2n} 0)
+Risop isop iso 1k
+Vtxp txp 0 pwl(0 0 {t0+4.2u} 0 {t0+4.2u+2n} {hi} {t0+4.5u} {hi} {t0+4.5u+2n} 0)
 Rtxp txp tx 1k
-Vstp stp 0 pwl(0 0 {t0+4.3u} 0 {t0+4.3u+2n} {hi})
+Vstp stp 0 pwl(0 0 {t0+4.2u} 0 {t0+4.2u+2n} {hi})
 Rstp stp shs_t 1k
 Vsbp sbp 0 pwl(0 {hi})
 Rsbp sbp shs_b 1k
@@ -48,7 +50,7 @@ Rg5 0 g5 1k
 XPD pd clr 0 photodiode
 Vclr clr 0 pwl(0 0 0.5u 0 0.51u {hi} 0.7u {hi} 0.71u 0)
 
-XCOL pd sn col sum amp outs outr rst tx sel col_en az shr_b shr_t shs_b shs_t
+XCOL pd sn col sum amp outs outr rst tx iso sel col_en az shr_b shr_t shs_b shs_t
 + g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda 0 column
 
 Cnexts outs 0 50f
@@ -69,11 +71,17 @@ Rsum sum servo 1e13 noisy=0
 Vservo servo amp dc 0
 * The gain array's reset-load plate floats while az is low too, at the reset level. It is held
 * by name inside the array at amp's level, through 1e13 H, once the 1e15 ohm is set to 1 ohm.
+* The column source's mirror gate sits on its capacitor while az is low, so its noise is frozen
+* and the same at both samples. It is tied to its transient level for the small-signal runs.
+Rswheld xcol.xcore.xsrc.held heldhold 1e15 noisy=0
+Vheldhold heldhold 0 dc 2.2
 Rswplate xcol.xgain.az_plate platel 1e15 noisy=0
 Lplate platel amp 1e13
 Rplate xcol.xgain.az_plate amp 1e13 noisy=0
-Routr outr 0 1e13 noisy=0
-Routs outs 0 1e13 noisy=0
+* Held outputs: the next stage's input leakage, 1e12 ohm, gives them a DC path. It droops a held
+* 0.5 pF by under 20 uV over a read, and without it the operating point does not converge.
+Routr outr 0 1e12 noisy=0
+Routs outs 0 1e12 noisy=0
 Isig 0 sn dc 0 ac 0
 
 .control
@@ -82,14 +90,17 @@ tran 10n 6u 0 10n
 meas tran sn_level find v(sn) at=5.9u
 meas tran sum_level find v(sum) at=5.9u
 meas tran amp_level find v(amp) at=5.9u
+meas tran held_level find v(xcol.xcore.xsrc.held) at=5.9u
 let servo_offset = sum_level - amp_level
 let vddl_level = v(vddl)[0]
 set hi = "$&vddl_level"
 set sn_hold = "$&sn_level"
 set servo_hold = "$&servo_offset"
+set held_hold = "$&held_level"
 echo "sn_transient_v = $sn_hold"
 alter Vsnhold dc = $sn_hold
 alter Vservo dc = $servo_hold
+alter Vheldhold dc = $held_hold
 alter @Vsel[pwl] = [ 0 $hi ]
 alter @Ven[pwl] = [ 0 $hi ]
 alter @Vrstp[pwl] = [ 0 0 ]
@@ -97,16 +108,14 @@ alter @Vazp[pwl] = [ 0 0 ]
 alter @Vrtp[pwl] = [ 0 0 ]
 alter @Vrbp[pwl] = [ 0 $hi ]
 alter @Vtxp[pwl] = [ 0 0 ]
+alter @Visop[pwl] = [ 0 0 ]
 alter @Vstp[pwl] = [ 0 $hi ]
 alter @Vsbp[pwl] = [ 0 $hi ]
 alter @Vclr[pwl] = [ 0 0 ]
 alter Rswsn = 1
 alter Rswsum = 1
 alter Rswplate = 1
-* outr holds the reset sample and floats; its level does not enter the noise at outs, but the
-* operating point needs a DC path for it, or Newton's method fails and ngspice falls back to a
-* transient operating point that is not a DC solution.
-alter Routr = 1e9
+alter Rswheld = 1
 
 op
 let sn_op = v(sn)

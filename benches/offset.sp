@@ -10,7 +10,7 @@ dunlin column: reset-reset read at gain 1, offset referred to the pixel output
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
-Vsfd vsfd 0 1.1
+Vsfd vsfd 0 0.5
 Isf ib_sf 0 1u
 Iota ib_ota 0 1.5u
 Icas ib_cas 0 1u
@@ -20,7 +20,7 @@ Vclk clk 0 PULSE(0 {vddl} 100n 2n 2n 48n 100n)
 Vreset reset_n 0 PWL(0 {vddl} 10n {vddl} 12n 0 150n 0 152n {vddl})
 Vstart start 0 PWL(0 0 {t0-52n} 0 {t0-50n} {vddl} {t0+50n} {vddl} {t0+52n} 0)
 Rtxen 0 tx_en 1k
-XSEQ clk reset_n start tx_en rst tx sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
+XSEQ clk reset_n start tx_en rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
 
 * gain 1, code 63
 Vgon gon 0 {vddl}
@@ -35,14 +35,15 @@ Rg5 gon g5 1k
 XPD pd clr 0 photodiode
 Vclr clr 0 PWL(0 0 0.5u 0 0.51u {vddl} 0.7u {vddl} 0.71u 0)
 
-XCOL pd sn col sum amp outs outr rst tx sel col_en az shr_b shr_t shs_b shs_t
+XCOL pd sn col sum amp outs outr rst tx iso sel col_en az shr_b shr_t shs_b shs_t
 + g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda 0 column
 
 Cnexts outs 0 50f
 Cnextr outr 0 50f
 
 .control
-tran 10n 10u 0 10n
+* the largest step stays below the sequencer's output delay
+tran 10n 10u 0 2n
 meas tran outs_hold find v(outs) at=9.5u
 meas tran outr_hold find v(outr) at=9.5u
 let offset_mv = (outs_hold - outr_hold)*1e3

@@ -8,11 +8,17 @@ dunlin column: sequencer-driven reads of 0, 100 and 1000 e- at gain 8 from idle
 .param q=1.602e-19
 .param t0=4u t1=12u t2=20u
 
+* gain code and the charge of the last read, which signoff sim --at can set
+.param code=7 charge=1000
+.csparam code={code}
+.csparam charge={charge}
+.csparam charge_low={charge/10}
+
 * supplies, references and bias currents
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
-Vsfd vsfd 0 1.1
+Vsfd vsfd 0 0.5
 Isf ib_sf 0 1u
 Iota ib_ota 0 1.5u
 Icas ib_cas 0 1u
@@ -24,16 +30,21 @@ Vstart start 0 PWL(0 0 {t0-52n} 0 {t0-50n} {vddl} {t0+50n} {vddl} {t0+52n} 0
 + {t1-52n} 0 {t1-50n} {vddl} {t1+50n} {vddl} {t1+52n} 0
 + {t2-52n} 0 {t2-50n} {vddl} {t2+50n} {vddl} {t2+52n} 0)
 Vtxen tx_en 0 {vddl}
-XSEQ clk reset_n start tx_en rst tx sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
+XSEQ clk reset_n start tx_en rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
 
-* gain 8, code 7, static pins through 1 kOhm
-Vgon gon 0 {vddl}
-Rg0 gon g0 1k
-Rg1 gon g1 1k
-Rg2 gon g2 1k
-Rg3 0 g3 1k
-Rg4 0 g4 1k
-Rg5 0 g5 1k
+* gain 64/(1 + code), static pins through 1 kOhm
+Vg0 gs0 0 {vddl*(code - 2*floor(code/2))}
+Vg1 gs1 0 {vddl*(floor(code/2) - 2*floor(code/4))}
+Vg2 gs2 0 {vddl*(floor(code/4) - 2*floor(code/8))}
+Vg3 gs3 0 {vddl*(floor(code/8) - 2*floor(code/16))}
+Vg4 gs4 0 {vddl*(floor(code/16) - 2*floor(code/32))}
+Vg5 gs5 0 {vddl*(floor(code/32) - 2*floor(code/64))}
+Rg0 gs0 g0 1k
+Rg1 gs1 g1 1k
+Rg2 gs2 g2 1k
+Rg3 gs3 g3 1k
+Rg4 gs4 g4 1k
+Rg5 gs5 g5 1k
 
 * photodiode: shutter reset 1.5 us and exposure 1 us before each read, both after
 * the previous read's transfer
@@ -41,10 +52,10 @@ XPD pd clr 0 photodiode
 Vclr clr 0 PWL(0 0 {t0-1.5u} 0 {t0-1.49u} {vddl} {t0-1.3u} {vddl} {t0-1.29u} 0
 + {t1-1.5u} 0 {t1-1.49u} {vddl} {t1-1.3u} {vddl} {t1-1.29u} 0
 + {t2-1.5u} 0 {t2-1.49u} {vddl} {t2-1.3u} {vddl} {t2-1.29u} 0)
-Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {100*q/0.1u} {t1-0.89u} {100*q/0.1u} {t1-0.88u} 0
-+ {t2-1u} 0 {t2-0.99u} {1000*q/0.1u} {t2-0.89u} {1000*q/0.1u} {t2-0.88u} 0)
+Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {0.1*charge*q/0.1u} {t1-0.89u} {0.1*charge*q/0.1u} {t1-0.88u} 0
++ {t2-1u} 0 {t2-0.99u} {charge*q/0.1u} {t2-0.89u} {charge*q/0.1u} {t2-0.88u} 0)
 
-XCOL pd sn col sum amp outs outr rst tx sel col_en az shr_b shr_t shs_b shs_t
+XCOL pd sn col sum amp outs outr rst tx iso sel col_en az shr_b shr_t shs_b shs_t
 + g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda 0 column
 
 * next stage: comparator inputs of the converter that follows
@@ -56,6 +67,7 @@ Cnextr outr 0 50f
 .control
 set wr_vecnames
 set wr_singlescale
+* the largest step stays below the sequencer's output delay
 tran 10n 28u 0 2n
 let power = -(v(vdda)*i(Vdda) + v(vddl)*i(Vddl))
 meas tran power_avg avg power from=4u to=27u
@@ -64,9 +76,10 @@ echo "power_uw = $&power_uw"
 echo "read_start_0 = 4e-6"
 echo "read_start_1 = 12e-6"
 echo "read_start_2 = 20e-6"
+echo "gain_code = $&code"
 echo "read_electrons_0 = 0"
-echo "read_electrons_1 = 100"
-echo "read_electrons_2 = 1000"
+echo "read_electrons_1 = $&charge_low"
+echo "read_electrons_2 = $&charge"
 wrdata read_wave.txt v(outs) v(outr) v(sn) v(xcol.xcore.xpix.src) v(vsfd) v(col) v(sum) v(amp) v(done)
 * thick-oxide pairs are judged on the 10 ns grid, which keeps the table small
 linearize

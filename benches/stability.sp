@@ -1,4 +1,4 @@
-* column amplifier loop stability in its four states: amplifying and in reset, at gains 1 and 64
+* column amplifier loop stability in six states: amplifying, amplifying with the input switch open and in reset, at gains 1 and 64
 
 * supplies, bias and control levels
 vsupply vdda 0 {vdd}
@@ -7,28 +7,31 @@ vaz az 0 0
 vazb az_b 0 {vdd}
 vselect select 0 {vdd}
 vselectb select_b 0 0
+viso iso 0 0
+visob iso_b 0 {vdd}
 
 * amplifier with the loop probe at its output
 * The amplifier's own reset switch sits between its output and its input, inside the subcircuit,
-* where the reset loop would bypass the probe. So its gate is held low here, and a copy of it outside,
-* on the far side of the probe, closes the loop in reset. The dummy switch keeps its real gate.
+* where the reset loop would bypass the probe. So its gate is held low here, and a second instance
+* of the same switch cell, on the far side of the probe, closes the loop in reset. The dummy switch
+* keeps its real gate.
 xota sum amp_ota 0 az_b ib_ota vdda 0 ota
 vprobe amp_ota amp dc 0 ac 0
 iprobe 0 amp dc 0 ac 0
-xmaz_copy amp az sum 0 sg13_hv_nmos w=0.6u l=0.6u ng=1  $ copy of the amplifier's reset switch
+xreset amp az sum 0 ota_reset_switch
 
 * code 63 (gain 1, every feedback bank selected) or code 0 (gain 64), set by vselect and vselectb
-xarray col sum amp az select select select select select select select_b select_b select_b select_b
-+ select_b select_b vdda 0 gain_array
+xarray col sum amp az iso iso_b select select select select select select select_b select_b select_b
++ select_b select_b select_b vdda 0 gain_array
 
 * CDS sample capacitor behind its top-plate gate; 1e12 ohm while the sample switches are open
 rgate amp sample 3k
-xsample sample 0 cap_cmim w=18.2u l=18.2u
+xsample sample 0 cap_cmim w=12u l=12u
 
-* The 40 kOhm and 1.2 pF stand for the column source with the pixel follower and for the line.
-vline line 0 1.95
-rline line col 40k
-cline col 0 1.2p
+* The 70 kOhm and 2.1 pF stand for the pixel follower at 1 uA (1/gm at tt) and for the line.
+vline line 0 1.4
+rline line col 70k
+cline col 0 2.1p
 
 * The summing node has no DC path in the circuit, so this resistor holds its level without noise.
 * The operating point does not converge through 1e13 ohm alone while the feedback switches are on,
@@ -42,14 +45,20 @@ lhold amp sum 1e13
 rhold_plate amp xarray.az_plate 1e13 noisy=0
 lhold_plate amp xarray.az_plate 1e13
 
+* While iso is open the input capacitor's plate floats at the line's level; held the same way.
+rhold_input col xarray.line_in 1e13 noisy=0
+lhold_input col xarray.line_in 1e13
+
 .control
-* Four states, k = 1 to 4: amplifying at gain 1 and 64, then in reset at gain 1 and 64.
-* While az is high the output is tied to the summing node, the feedback factor is near 1 and the
-* sample switches are open, so the load is lightest: that is the state most likely to ring.
+* Six states, k = 1 to 6: amplifying at gain 1 and 64, in reset at gain 1 and 64, then amplifying
+* with the input switch open at gain 1 and 64. While az is high the output is tied to the summing
+* node, the feedback factor is near 1 and the sample switches are open, so the load is lightest.
+* While iso is open the input capacitor no longer loads the summing node, so the feedback factor
+* rises at every gain.
 op
 set vdd_set = "$&v(vdda)"
-foreach k 1 2 3 4
-  if $k le 2
+foreach k 1 2 3 4 5 6
+  if $k le 2 or $k ge 5
     alter vaz dc = 0
     alter vazb dc = $vdd_set
     alter rgate = 3k
@@ -60,7 +69,15 @@ foreach k 1 2 3 4
     alter rgate = 1e12
     set phase = reset
   end
-  if $k eq 1 or $k eq 3
+  if $k ge 5
+    alter viso dc = $vdd_set
+    alter visob dc = 0
+    set phase = "amplifying, input switch open"
+  else
+    alter viso dc = 0
+    alter visob dc = $vdd_set
+  end
+  if $k eq 1 or $k eq 3 or $k eq 5
     alter vselect dc = $vdd_set
     alter vselectb dc = 0
     set gain = 1

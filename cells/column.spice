@@ -1,16 +1,17 @@
 * dunlin readout column: core, other rows, gain array, double sampling and level shifters
-.subckt column pd sn col sum amp outs outr rst tx sel col_en az shr_b shr_t shs_b shs_t
+.subckt column pd sn col sum amp outs outr rst tx iso sel col_en az shr_b shr_t shs_b shs_t
 + g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda vss
 
 * signal path
-XCORE col pd sn sum amp rst_h tx_h sel_b col_en_h col_en_b az_h az_b vrst vsfd ib_sf ib_cas ib_ota vdda vss column_core
+XCORE col pd sn sum amp rst_h rst_b tx_h sel_h col_en_h col_en_b az_h az_b vrst vsfd ib_sf ib_cas ib_ota vdda vss column_core
 XROWS col vrst vsfd vdda vss pixel_rows
-XGAIN col sum amp az_h g0_h g1_h g2_h g3_h g4_h g5_h g0_b g1_b g2_b g3_b g4_b g5_b vdda vss gain_array
+XGAIN col sum amp az_h iso_h iso_b g0_h g1_h g2_h g3_h g4_h g5_h g0_b g1_b g2_b g3_b g4_b g5_b vdda vss gain_array
 XCDS amp outs outr shr_t_h shr_t_b shr_b_h shr_b_b shs_t_h shs_t_b shs_b_h shs_b_b vdda vss cds
 
 * sequencer pulses to vdda
 XLRST rst rst_h rst_b vddl vdda vss level_shift
-XLTX tx tx_h tx_b vddl vdda vss level_shift
+XLTX tx tx_h tx_b vddl vdda vss level_shift wfoot=0.3u lfoot=7u $ starved foot, a 0.06 to 0.16 us fall: the transfer gate's channel then drains to the sense node instead of partly into the photodiode
+XLISO iso iso_h iso_b vddl vdda vss level_shift
 XLSEL sel sel_h sel_b vddl vdda vss level_shift
 XLEN col_en col_en_h col_en_b vddl vdda vss level_shift
 XLAZ az az_h az_b vddl vdda vss level_shift
@@ -27,10 +28,15 @@ XLG3 g3 g3_h g3_b vddl vdda vss level_shift
 XLG4 g4 g4_h g4_b vddl vdda vss level_shift
 XLG5 g5 g5_h g5_b vddl vdda vss level_shift
 
+* The sense node's wiring inside the drawn core, as extracted from it (0.26 fF, mostly to vss and
+* the follower's source). It stands in while these rows simulate the core's schematic.
+XWSN sn vss cparasitic c=0.26f
+
 * row and control wiring
 XWRST rst_h vss cparasitic c=20f $ reset line across the pixel row
 XWTX tx_h vss cparasitic c=20f $ transfer line across the pixel row
-XWSEL sel_b vss cparasitic c=20f $ select line across the pixel row
+XWISO iso_h vss cparasitic c=5f $ input switch gates
+XWSEL sel_h vss cparasitic c=20f $ select line across the pixel row
 XWEN col_en_b vss cparasitic c=10f $ enable and clamp gates
 XWAZ az_h vss cparasitic c=10f $ amplifier reset gate
 XWSUM sum vss cparasitic c=3f $ summing node between array and amplifier

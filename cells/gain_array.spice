@@ -1,73 +1,81 @@
 * capacitive gain array, gain = 64 / (1 + code), with the amplifier's reset-phase load
-.subckt gain_array col sum amp az g0 g1 g2 g3 g4 g5 g0_b g1_b g2_b g3_b g4_b g5_b vdda vss
+.subckt gain_array col sum amp az iso iso_b g0 g1 g2 g3 g4 g5 g0_b g1_b g2_b g3_b g4_b g5_b vdda vss
+
+* input switch
+* iso opens this gate around the transfer pulse. The tx edge kicks the line by up to a few hundred
+* mV, which at gain 64 would rail the amplifier. With the input plate floating the amplifier holds
+* its reset state, and once the gate closes again the plate is back on the line exactly, so the held
+* output depends on the line at the two samples alone.
+XMisn col iso_b line_in vss sg13_hv_nmos w=1u l=0.45u ng=1  $ passes the low end of the line; closed at both samples, so its kick cancels
+XMisp col iso line_in vdda sg13_hv_pmos w=1u l=0.4u ng=1  $ PMOS half, its charge opposes the NMOS's when the gate opens
 
 * input capacitor
 * Every unit has its top plate toward sum. The bottom plate (Metal5) is the one coupled to the
-* substrate, so it goes to the driven nodes col and amp, where that capacitance costs nothing.
-XCin1 sum col cap_cmim w=2u l=2u  $ unit, 2 um square is 6.3 fF (kit minimum 1.14 um)
-XCin2 sum col cap_cmim w=2u l=2u
-XCin3 sum col cap_cmim w=2u l=2u
-XCin4 sum col cap_cmim w=2u l=2u
-XCin5 sum col cap_cmim w=2u l=2u
-XCin6 sum col cap_cmim w=2u l=2u
-XCin7 sum col cap_cmim w=2u l=2u
-XCin8 sum col cap_cmim w=2u l=2u
-XCin9 sum col cap_cmim w=2u l=2u
-XCin10 sum col cap_cmim w=2u l=2u
-XCin11 sum col cap_cmim w=2u l=2u
-XCin12 sum col cap_cmim w=2u l=2u
-XCin13 sum col cap_cmim w=2u l=2u
-XCin14 sum col cap_cmim w=2u l=2u
-XCin15 sum col cap_cmim w=2u l=2u
-XCin16 sum col cap_cmim w=2u l=2u
-XCin17 sum col cap_cmim w=2u l=2u
-XCin18 sum col cap_cmim w=2u l=2u
-XCin19 sum col cap_cmim w=2u l=2u
-XCin20 sum col cap_cmim w=2u l=2u
-XCin21 sum col cap_cmim w=2u l=2u
-XCin22 sum col cap_cmim w=2u l=2u
-XCin23 sum col cap_cmim w=2u l=2u
-XCin24 sum col cap_cmim w=2u l=2u
-XCin25 sum col cap_cmim w=2u l=2u
-XCin26 sum col cap_cmim w=2u l=2u
-XCin27 sum col cap_cmim w=2u l=2u
-XCin28 sum col cap_cmim w=2u l=2u
-XCin29 sum col cap_cmim w=2u l=2u
-XCin30 sum col cap_cmim w=2u l=2u
-XCin31 sum col cap_cmim w=2u l=2u
-XCin32 sum col cap_cmim w=2u l=2u
-XCin33 sum col cap_cmim w=2u l=2u
-XCin34 sum col cap_cmim w=2u l=2u
-XCin35 sum col cap_cmim w=2u l=2u
-XCin36 sum col cap_cmim w=2u l=2u
-XCin37 sum col cap_cmim w=2u l=2u
-XCin38 sum col cap_cmim w=2u l=2u
-XCin39 sum col cap_cmim w=2u l=2u
-XCin40 sum col cap_cmim w=2u l=2u
-XCin41 sum col cap_cmim w=2u l=2u
-XCin42 sum col cap_cmim w=2u l=2u
-XCin43 sum col cap_cmim w=2u l=2u
-XCin44 sum col cap_cmim w=2u l=2u
-XCin45 sum col cap_cmim w=2u l=2u
-XCin46 sum col cap_cmim w=2u l=2u
-XCin47 sum col cap_cmim w=2u l=2u
-XCin48 sum col cap_cmim w=2u l=2u
-XCin49 sum col cap_cmim w=2u l=2u
-XCin50 sum col cap_cmim w=2u l=2u
-XCin51 sum col cap_cmim w=2u l=2u
-XCin52 sum col cap_cmim w=2u l=2u
-XCin53 sum col cap_cmim w=2u l=2u
-XCin54 sum col cap_cmim w=2u l=2u
-XCin55 sum col cap_cmim w=2u l=2u
-XCin56 sum col cap_cmim w=2u l=2u
-XCin57 sum col cap_cmim w=2u l=2u
-XCin58 sum col cap_cmim w=2u l=2u
-XCin59 sum col cap_cmim w=2u l=2u
-XCin60 sum col cap_cmim w=2u l=2u
-XCin61 sum col cap_cmim w=2u l=2u
-XCin62 sum col cap_cmim w=2u l=2u
-XCin63 sum col cap_cmim w=2u l=2u
-XCin64 sum col cap_cmim w=2u l=2u
+* substrate, so it goes to the driven node line_in, where that capacitance costs little.
+XCin1 sum line_in cap_cmim w=2u l=2u  $ unit, 2 um square is 6.3 fF (kit minimum 1.14 um)
+XCin2 sum line_in cap_cmim w=2u l=2u
+XCin3 sum line_in cap_cmim w=2u l=2u
+XCin4 sum line_in cap_cmim w=2u l=2u
+XCin5 sum line_in cap_cmim w=2u l=2u
+XCin6 sum line_in cap_cmim w=2u l=2u
+XCin7 sum line_in cap_cmim w=2u l=2u
+XCin8 sum line_in cap_cmim w=2u l=2u
+XCin9 sum line_in cap_cmim w=2u l=2u
+XCin10 sum line_in cap_cmim w=2u l=2u
+XCin11 sum line_in cap_cmim w=2u l=2u
+XCin12 sum line_in cap_cmim w=2u l=2u
+XCin13 sum line_in cap_cmim w=2u l=2u
+XCin14 sum line_in cap_cmim w=2u l=2u
+XCin15 sum line_in cap_cmim w=2u l=2u
+XCin16 sum line_in cap_cmim w=2u l=2u
+XCin17 sum line_in cap_cmim w=2u l=2u
+XCin18 sum line_in cap_cmim w=2u l=2u
+XCin19 sum line_in cap_cmim w=2u l=2u
+XCin20 sum line_in cap_cmim w=2u l=2u
+XCin21 sum line_in cap_cmim w=2u l=2u
+XCin22 sum line_in cap_cmim w=2u l=2u
+XCin23 sum line_in cap_cmim w=2u l=2u
+XCin24 sum line_in cap_cmim w=2u l=2u
+XCin25 sum line_in cap_cmim w=2u l=2u
+XCin26 sum line_in cap_cmim w=2u l=2u
+XCin27 sum line_in cap_cmim w=2u l=2u
+XCin28 sum line_in cap_cmim w=2u l=2u
+XCin29 sum line_in cap_cmim w=2u l=2u
+XCin30 sum line_in cap_cmim w=2u l=2u
+XCin31 sum line_in cap_cmim w=2u l=2u
+XCin32 sum line_in cap_cmim w=2u l=2u
+XCin33 sum line_in cap_cmim w=2u l=2u
+XCin34 sum line_in cap_cmim w=2u l=2u
+XCin35 sum line_in cap_cmim w=2u l=2u
+XCin36 sum line_in cap_cmim w=2u l=2u
+XCin37 sum line_in cap_cmim w=2u l=2u
+XCin38 sum line_in cap_cmim w=2u l=2u
+XCin39 sum line_in cap_cmim w=2u l=2u
+XCin40 sum line_in cap_cmim w=2u l=2u
+XCin41 sum line_in cap_cmim w=2u l=2u
+XCin42 sum line_in cap_cmim w=2u l=2u
+XCin43 sum line_in cap_cmim w=2u l=2u
+XCin44 sum line_in cap_cmim w=2u l=2u
+XCin45 sum line_in cap_cmim w=2u l=2u
+XCin46 sum line_in cap_cmim w=2u l=2u
+XCin47 sum line_in cap_cmim w=2u l=2u
+XCin48 sum line_in cap_cmim w=2u l=2u
+XCin49 sum line_in cap_cmim w=2u l=2u
+XCin50 sum line_in cap_cmim w=2u l=2u
+XCin51 sum line_in cap_cmim w=2u l=2u
+XCin52 sum line_in cap_cmim w=2u l=2u
+XCin53 sum line_in cap_cmim w=2u l=2u
+XCin54 sum line_in cap_cmim w=2u l=2u
+XCin55 sum line_in cap_cmim w=2u l=2u
+XCin56 sum line_in cap_cmim w=2u l=2u
+XCin57 sum line_in cap_cmim w=2u l=2u
+XCin58 sum line_in cap_cmim w=2u l=2u
+XCin59 sum line_in cap_cmim w=2u l=2u
+XCin60 sum line_in cap_cmim w=2u l=2u
+XCin61 sum line_in cap_cmim w=2u l=2u
+XCin62 sum line_in cap_cmim w=2u l=2u
+XCin63 sum line_in cap_cmim w=2u l=2u
+XCin64 sum line_in cap_cmim w=2u l=2u
 
 * fixed feedback unit
 XCfix sum amp cap_cmim w=2u l=2u  $ unit, gain 64 at code 0
@@ -182,7 +190,8 @@ XMaz_load amp az az_plate vss sg13_hv_nmos w=0.3u l=0.6u ng=1  $ minimum: least 
 XCaz_load az_plate vss cap_cmim w=18.2u l=18.2u  $ 0.5 pF, bottom plate on vss
 
 * estimated wiring and bottom plates
-XPcol col vss cparasitic c=16f  $ 64 bottom plates at 0.2 fF and the col strap
+XPcol line_in vss cparasitic c=16f  $ 64 bottom plates at 0.2 fF and the input strap
+XPline col vss cparasitic c=2f  $ line to the input switch
 XPamp amp vss cparasitic c=19f  $ 64 bottom plates at 0.2 fF and the amp strap
 XPsum sum vss cparasitic c=4f  $ summing-node strap across the array
 XPplate0 plate0 vss cparasitic c=0.35f  $ bank strap

@@ -32,6 +32,12 @@ XM10 casc_p casc_p bias_p vdda sg13_hv_pmos w=8u l=1u ng=1       $ XM3 at 1/10 o
 XM11 bias_p casc_p vdda vdda sg13_hv_pmos w=0.5u l=1u ng=1       $ triode, sets XM4 drain near 0.25 V
 
 * reset switch
-XMaz amp az sum vss sg13_hv_nmos w=0.6u l=0.6u ng=1              $ rated length, about 10 kOhm
+XAZ amp az sum vss ota_reset_switch
 XMdummy sum az_b sum vss sg13_hv_nmos w=0.3u l=0.6u ng=1         $ half of XMaz, takes back its charge
 .ends ota
+
+* The reset switch is a cell of its own so that the stability bench can close the reset loop
+* through the same device on the far side of its probe.
+.subckt ota_reset_switch amp az sum vss
+XMaz amp az sum vss sg13_hv_nmos w=0.6u l=0.6u ng=1              $ rated length, about 10 kOhm
+.ends ota_reset_switch

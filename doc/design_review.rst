@@ -199,3 +199,156 @@ exists to run. All four held for the plan as written.
        design note on the amplifier reset loop) brings the lowest of all states to 75.6 deg at
        ss_cold. It cost the gain-8 ratio at ff_hot 0.016 (9.811 to 9.795, now in
        signoff/pending); the design note gives the runs.
+
+Review of the third revision
+----------------------------
+
+The third revision rebuilt the signal path around the follower's gate current: a short
+thin-oxide follower at 1 uA, a column source with a sampled mirror gate and a boost while the
+line rises, an input switch in the gain array that parts the input capacitor from the line
+around the transfer pulse (a new sequencer output, iso), and new read windows. A reviewer given
+only the specification and the changed plan worked cases through it with short ngspice runs of
+its own (single devices and a pixel block with an ideal virtual ground, one corner at a time).
+It confirmed the plan's single-device figures (VSG 0.51 V, gm 14.6 uS and 0.12 pA at tt,
+0.38 V and 0.44 pA at ff and 105 C), the follower's noise charge and the noise totals, and found
+the faults below. The first review of this revision ran while the first cuts of the column
+source and the layout were being made, so each fix below was applied to those cuts afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - The 1000/100 e- ratio at ff_hot sits 1.9 % low at the sense node alone: the sense node's
+       capacitance is mostly junction, and vsfd at 0.7 V leaves the follower near the edge of
+       saturation at 1000 e-.
+     - major
+     - vsfd lowered to 0.5 V. The floating diffusion stays a junction, as the plan asks for no
+       added metal; a linear metal share of 0.2 fF was tried and gained only 0.04 on the ratio.
+       The transfer gate went to L 0.6 um, which took most of the loss at ff_hot (design note
+       on the transfer gate).
+     - read bench at every corner (read_ratio row) and the power-up bench (powerup_ratio row).
+       The ratio at ff_hot stays close to its floor; signoff/pending gives the figures.
+   * - The line is not settled at the signal sample: 1.0 us after iso closes, the 100 e- step is
+       2 to 4 % short.
+     - major
+     - The signal sample moved to 1.3 us after iso closes (Ts 2.0 us), and the double-sampling
+       capacitors went from 0.49 to 0.22 pF so that gain 64 settles faster.
+     - gain64 bench (gain64_accuracy row) and read bench.
+   * - tx and rst at W 0.15 um are below the kit's minimum of 0.3 um for thick-oxide devices,
+       where the model is not meant to be used, and DRC and LVS would not flag it.
+     - major
+     - Every thick-oxide device is at least 0.3 um wide (tx, rst, the column source's sampling
+       switch, the level shifter's foot).
+     - the netlists; no check in CI looks for it.
+   * - The plan's line levels are wrong, and with the sense node at 0.4 V at ff_hot the follower
+       runs in triode at vsfd 0.7 V.
+     - minor
+     - vsfd 0.5 V.
+     - not run yet: the bright-pixel bench is listed in signoff/pending.
+   * - The noise budget used 1.6 us where the sequencer gives 1.7 us, had no ss_cold column and
+       took the gate current at a drain of 1.1 V.
+     - minor
+     - The budget is restated from the noise bench at all three corners (README).
+     - noise bench at every corner.
+   * - The column source's held mirror gate floats at power-up with VDDL absent.
+     - minor
+     - Already handled: the hold capacitor's other plate is on vdda, so the gate starts at vdda
+       and the mirror is off, and col_en low steers any current into vsfd.
+     - power-up bench (powerup_ratio and powerup_dark_repeat rows).
+   * - (not shown as a fault) With iso open the feedback factor rises at every gain, so the
+       amplifier's stability must include that state.
+     - minor
+     - The stability bench has two more states, amplifying with the input switch open at gains 1
+       and 64.
+     - stability bench, six states at every corner (ota_stability row).
+
+Review rows of the second revision of the plan
+----------------------------------------------
+
+The plan's own review of its second revision listed four faults. This is where each stands in
+the column as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - The follower's noise is worth vn C_T / q electrons on a floating sense node, not vn over
+       the bootstrapped conversion gain.
+     - blocker
+     - Follower chosen at short L (small Cb) and at 1 uA; the sense node has no added metal.
+     - noise bench per-device listing at every corner (the follower's own line), and the follower
+       sweep (make follower-sweep), which computes vn C_T / q with C_T from the pixel.
+   * - Ts cannot be 1.2 us: the bootstrapped line's settling at 1 uA needs about 3 us for a
+       0.3 by 0.3 um follower.
+     - blocker
+     - Ts is 2.0 us: tx 0.3 us, iso closed 0.2 us after tx falls, 1.3 us for the line and
+       gain 64 to settle.
+     - read bench (read_ratio), gain64 bench (gain64_accuracy) at every corner.
+   * - The tx lift of about 0.3 V rails the amplifier at gain 4 and above while tx is high.
+     - major
+     - The input switch (iso) parts the input capacitor from the line while tx is high.
+     - gain64 bench prints the amplifier's extremes between the samples at every corner
+       (amp_low and amp_high).
+   * - The net dark pedestal grows on the smaller sense node and, with 50 e- on top, does not fit
+       gain 64 at ff, 105 C, 2.97 V.
+     - major
+     - A slow tx fall (starved foot in the tx level shifter) lets the channel drain to the sense
+       node; the pedestal is then negative or small at every corner, which moves the gain-64
+       output up, where it has room.
+     - cg bench prints the net pedestal at every corner (pedestal_col_mv). The crossing at ff,
+       105 C, 2.97 V has not been run.
+
+Bench cases of the third revision
+---------------------------------
+
+Four faults were found in the benches rather than in the column. Each row names the run that
+shows where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - Starting state: every whole-column bench started from ngspice's transient fallback, and a
+       read after a VDDA power-up ramp with VDDL absent gave another dark read than the same read
+       from the fallback.
+     - major
+     - The noise bench converges by DC (next-stage leakage on the held outputs, the column
+       source's held gate tied for the small-signal runs). The co-simulated benches still start
+       from the fallback, because the sequencer's outputs are all low before its reset acts.
+       A power-up bench reads after the ramp and again later in the same run.
+     - powerup bench at every corner: powerup_ratio and powerup_dark_repeat rows (the dark read
+       after the ramp against a later one). bench_op stays in signoff/pending for the
+       co-simulated benches.
+   * - Co-simulation: some variants of the read and gain64 benches stopped with "time reversal in
+       Icarus Shim VPI", which voids a run. An output of the sequencer landing inside an analog
+       step more than the d_cosim delay before its end forced a breakpoint that ngspice could
+       then reject, leaving Icarus ahead.
+     - major
+     - The d_cosim output delay (2.5 ns) is held above the largest time step of every
+       co-simulated bench (2 ns).
+     - make cosim-variants (doc/cosim_variants.md): seven read and six gain64 variants at tt, all
+       completed; every corner of the read, gain64, offset and powerup benches in the sign-off run.
+   * - The stability bench carried its own copy of the amplifier's reset switch, which could drift
+       from the cell.
+     - minor
+     - The reset switch is a cell of its own (ota_reset_switch in cells/ota.spice), which both the
+       amplifier and the stability bench instantiate.
+     - stability bench at every corner (ota_stability row).
+   * - Bright pixel: no bench took the sense node as low as a saturated pixel does, nor met the
+       select with a sense node at 0.4 V.
+     - major
+     - A bench of its own: the row is selected while its sense node sits at 0.4 V, then a read
+       transfers 20,000 e-.
+     - bright bench at every corner (bright_follower_rating row, largest follower pair).

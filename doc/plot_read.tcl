@@ -20,7 +20,7 @@ set channel [open $data w]
 foreach t [dict get $wave time] sn [dict get $wave v(sn)] col [dict get $wave v(col)] \
         amp [dict get $wave v(amp)] outs [dict get $wave v(outs)] outr [dict get $wave v(outr)] {
     set us [expr {($t - $start) * 1e6}]
-    if {$us >= -0.2 && $us <= 7.8} {
+    if {$us >= -0.2 && $us <= 7.2} {
         puts $channel "$us $sn $col $amp $outs $outr"
     }
 }
@@ -32,7 +32,7 @@ set output "@OUTPUT@"
 set multiplot layout 2,1
 set grid
 set key outside right
-set xrange [-0.2:7.8]
+set xrange [-0.2:7.2]
 set ylabel "V"
 set title "1000 e- read at gain 8, tt"
 plot "@DATA@" using 1:2 with lines title "sn", "" using 1:3 with lines title "col"

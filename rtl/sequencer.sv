@@ -1,8 +1,9 @@
-// Read sequencer of the dunlin column. A start pulse taken while idle begins a read of 70 clocks,
+// Read sequencer of the dunlin column. A start pulse taken while idle begins a read of 65 clocks,
 // and a counter of those clocks sets each pulse against its window edges in 100 ns steps.
 // Every output is a flip-flop loaded from the next counter state, so it changes on the clock edge
 // without decode glitches. done rises when the held output is valid and stays high until the next
 // start, and tx_en is sampled with start, so a read keeps its kind even if tx_en moves during it.
+// iso parts the amplifier's input capacitor from the line around the transfer pulse, in every read.
 
 // ivlng advances Icarus in steps of the design's time precision, so the file carries a timescale.
 // With the default of 1 s the co-simulation would stall.
@@ -15,6 +16,7 @@ module sequencer (
     input  logic tx_en,
     output logic rst,
     output logic tx,
+    output logic iso,
     output logic sel,
     output logic col_en,
     output logic az,
@@ -26,20 +28,22 @@ module sequencer (
 );
 
     // Window edges in clocks from start
-    localparam int READ_END   = 70;
+    localparam int READ_END   = 65;
     localparam int RST_OFF    = 10;
     localparam int AZ_OFF     = 25;
     localparam int SHR_T_ON   = 26;
     localparam int SHR_T_OFF  = 41;
     localparam int SHR_B_OFF  = 40;
     localparam int SHR_B_ON   = 42;
-    localparam int TX_ON      = 43;
-    localparam int TX_OFF     = 49;
-    localparam int SHS_T_ON   = 43;
-    localparam int SHS_T_OFF  = 66;
-    localparam int SHS_B_OFF  = 65;
-    localparam int SHS_B_ON   = 67;
-    localparam int HOLD_VALID = 67;
+    localparam int ISO_ON     = 41;
+    localparam int TX_ON      = 42;
+    localparam int TX_OFF     = 45;
+    localparam int ISO_OFF    = 47;
+    localparam int SHS_T_ON   = 42;
+    localparam int SHS_T_OFF  = 61;
+    localparam int SHS_B_OFF  = 60;
+    localparam int SHS_B_ON   = 62;
+    localparam int HOLD_VALID = 62;
 
     logic       running;
     logic       transfer;
@@ -68,6 +72,7 @@ module sequencer (
             shr_t    <= 1'b0;
             shr_b    <= 1'b1;
             tx       <= 1'b0;
+            iso      <= 1'b0;
             shs_t    <= 1'b0;
             shs_b    <= 1'b1;
             done     <= 1'b0;
@@ -85,6 +90,7 @@ module sequencer (
             shr_t  <= next_running && next_count >= 7'(SHR_T_ON) && next_count < 7'(SHR_T_OFF);
             shr_b  <= !(next_running && next_count >= 7'(SHR_B_OFF) && next_count < 7'(SHR_B_ON));
             tx     <= next_running && transfer && next_count >= 7'(TX_ON) && next_count < 7'(TX_OFF);
+            iso    <= next_running && next_count >= 7'(ISO_ON) && next_count < 7'(ISO_OFF);
             shs_t  <= next_running && next_count >= 7'(SHS_T_ON) && next_count < 7'(SHS_T_OFF);
             shs_b  <= !(next_running && next_count >= 7'(SHS_B_OFF) && next_count < 7'(SHS_B_ON));
 

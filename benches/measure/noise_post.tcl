@@ -10,7 +10,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 
 # Reset to signal sample, falling edges of shr_b and shs_b
-set sample_interval 2.5e-6
+set sample_interval 2.0e-6
 # Devices listed by name, largest first
 set listed 12
 
@@ -54,7 +54,7 @@ if {[catch {
         lappend shares [list [string range $name 7 end] [expr {$rms / $volts_per_electron}]]
     }
 
-    puts "read noise is an estimate: .noise of the amplification phase, weighted by 4 sin^2(pi f Ts) with Ts = 2.5 us"
+    puts "read noise is an estimate: .noise of the amplification phase, weighted by 4 sin^2(pi f Ts) with Ts = 2.0 us"
     puts [format "read_noise_e = %.4f" $electrons]
     puts [format "output_noise_uv = %.2f" [expr {$total * 1e6}]]
     puts [format "device_sum_e = %.4f" [expr {sqrt($sum) / $volts_per_electron}]]

@@ -13,12 +13,12 @@ if {![info exists env(SIGNOFF_DIR)]} {
 set run $env(SIGNOFF_DIR)
 
 # Held output is taken this long after each start, before the next read
-set hold_after 7.8e-6
+set hold_after 7.0e-6
 # Settled means within this of the held output to the end of the read
 set settle_band 0.5e-3
 # Bottom-plate edges after each start: the sequencer's window plus the bridge and shifter delay
-set reset_edge 4.002e-6
-set signal_edge 6.502e-6
+set reset_edge 4.0041e-6
+set signal_edge 6.0041e-6
 
 # A saved node is written as NET or v(NET), depending on how it was saved
 proc Column {table net} {
@@ -58,7 +58,7 @@ if {[catch {
         set window_t [lrange $times $first $last]
         set window_v [lrange $held $first $last]
         set value [measure::value_at $times $held $stop]
-        dict set reads [expr {int([dict get $log read_electrons_$k])}] $value
+        dict set reads [dict get $log read_electrons_$k] $value
         set settled [measure::settle_time $window_t $window_v $start $settle_band]
         set longest [expr {max($longest, $settled - $start)}]
         puts [format "held_%d_v = %.6f" $k $value]
@@ -70,10 +70,13 @@ if {[catch {
         set cds_error [expr {max($cds_error, abs($value - $sampled))}]
     }
     puts [format "cds_error_mv = %.4f" [expr {$cds_error * 1e3}]]
+    set low [dict get $log read_electrons_1]
+    set high [dict get $log read_electrons_2]
     set signals [measure::dark_subtract $reads]
-    puts [format "signal_100_v = %.6f" [dict get $signals 100]]
-    puts [format "signal_1000_v = %.6f" [dict get $signals 1000]]
-    puts [format "ratio = %.5f" [measure::ratio $reads 1000 100]]
+    foreach electrons [list $low $high] {
+        puts [format "signal_%s_v = %.6f" [string map {. p} [format %g $electrons]] [dict get $signals $electrons]]
+    }
+    puts [format "ratio = %.5f" [measure::ratio $reads $high $low]]
     puts [format "read_time_us = %.4f" [expr {$longest * 1e6}]]
 
     # thin-oxide follower, every sample of the run

@@ -6,7 +6,7 @@ module reset_tb;
     timeprecision 1ps;
 
     localparam realtime PERIOD = 100ns;
-    localparam int      NUM_OUTPUTS = 10;
+    localparam int      NUM_OUTPUTS = 11;
 
     logic clk;
     logic reset_n;
@@ -20,8 +20,9 @@ module reset_tb;
 
     sequencer dut (
         .clk(clk), .reset_n(reset_n), .start(start), .tx_en(tx_en),
-        .rst(outputs[0]), .tx(outputs[1]), .sel(outputs[2]), .col_en(outputs[3]), .az(outputs[4]),
-        .shr_b(outputs[5]), .shr_t(outputs[6]), .shs_b(outputs[7]), .shs_t(outputs[8]), .done(outputs[9])
+        .rst(outputs[0]), .tx(outputs[1]), .iso(outputs[2]), .sel(outputs[3]), .col_en(outputs[4]),
+        .az(outputs[5]), .shr_b(outputs[6]), .shr_t(outputs[7]), .shs_b(outputs[8]), .shs_t(outputs[9]),
+        .done(outputs[10])
     );
 
     // Any X or Z counts once per output

@@ -6,33 +6,33 @@ module sequencer_tb;
     timeprecision 1ps;
 
     localparam realtime PERIOD = 100ns;
-    localparam int      NUM_OUTPUTS = 10;
+    localparam int      NUM_OUTPUTS = 11;
 
     logic clk = 1'b0;
     logic reset_n;
     logic start = 1'b0;
     logic tx_en = 1'b1;
 
-    logic rst, tx, sel, col_en, az, shr_b, shr_t, shs_b, shs_t, done;
+    logic rst, tx, iso, sel, col_en, az, shr_b, shr_t, shs_b, shs_t, done;
 
     sequencer dut (
         .clk(clk), .reset_n(reset_n), .start(start), .tx_en(tx_en),
-        .rst(rst), .tx(tx), .sel(sel), .col_en(col_en), .az(az),
+        .rst(rst), .tx(tx), .iso(iso), .sel(sel), .col_en(col_en), .az(az),
         .shr_b(shr_b), .shr_t(shr_t), .shs_b(shs_b), .shs_t(shs_t), .done(done)
     );
 
     always #(PERIOD / 2) clk = !clk;
 
     // Window table in us from start, where done holds until the next start
-    string names[NUM_OUTPUTS] = '{"rst", "tx", "sel", "col_en", "az", "shr_b", "shr_t", "shs_b", "shs_t", "done"};
-    bit    idle[NUM_OUTPUTS]     = '{1, 0, 0, 0, 1, 1, 0, 1, 0, 0};
-    real   begin_us[NUM_OUTPUTS] = '{1.0, 4.3, 0.0, 0.0, 2.5, 4.0, 2.6, 6.5, 4.3, 6.7};
-    real   end_us[NUM_OUTPUTS]   = '{7.0, 4.9, 7.0, 7.0, 7.0, 4.2, 4.1, 6.7, 6.6, 1.0e9};
+    string names[NUM_OUTPUTS] = '{"rst", "tx", "iso", "sel", "col_en", "az", "shr_b", "shr_t", "shs_b", "shs_t", "done"};
+    bit    idle[NUM_OUTPUTS]     = '{1, 0, 0, 0, 0, 1, 1, 0, 1, 0, 0};
+    real   begin_us[NUM_OUTPUTS] = '{1.0, 4.2, 4.1, 0.0, 0.0, 2.5, 4.0, 2.6, 6.0, 4.2, 6.2};
+    real   end_us[NUM_OUTPUTS]   = '{6.5, 4.5, 4.7, 6.5, 6.5, 6.5, 4.2, 4.1, 6.2, 6.1, 1.0e9};
 
-    localparam real READ_US = 7.0;
+    localparam real READ_US = 6.5;
 
     // Reference state
-    // A read runs from the edge that takes start until 7.0 us later, and a start at that last edge
+    // A read runs from the edge that takes start until 6.5 us later, and a start at that last edge
     // is still inside the read, so every pair of reads is separated by at least one idle clock.
     int  failures = 0;
     int  seed = 7;
@@ -73,13 +73,14 @@ module sequencer_tb;
         case (index)
             0: return rst;
             1: return tx;
-            2: return sel;
-            3: return col_en;
-            4: return az;
-            5: return shr_b;
-            6: return shr_t;
-            7: return shs_b;
-            8: return shs_t;
+            2: return iso;
+            3: return sel;
+            4: return col_en;
+            5: return az;
+            6: return shr_b;
+            7: return shr_t;
+            8: return shs_b;
+            9: return shs_t;
             default: return done;
         endcase
     endfunction
@@ -134,7 +135,7 @@ module sequencer_tb;
         wait_clocks(20);
         pulse_start(1'b0);
         tx_en = 1'b0;
-        wait_clocks(47);
+        wait_clocks(42);
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
@@ -143,9 +144,9 @@ module sequencer_tb;
 
         // Back-to-back reads at the first edge that takes start
         pulse_start(1'b1);
-        wait_clocks(69);
+        wait_clocks(64);
         pulse_start(1'b0);
-        wait_clocks(69);
+        wait_clocks(64);
         pulse_start(1'b1);
         wait_clocks(80);
 
@@ -165,7 +166,7 @@ module sequencer_tb;
         // Random gaps, kinds and stray starts
         for (int read = 0; read < 20; read++) begin
             pulse_start($unsigned($random(seed)) % 2);
-            repeat (60 + $unsigned($random(seed)) % 20) begin
+            repeat (55 + $unsigned($random(seed)) % 20) begin
                 @(negedge clk);
                 start = $unsigned($random(seed)) % 16 == 0;
                 tx_en = $unsigned($random(seed)) % 2;

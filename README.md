@@ -2,71 +2,128 @@
 
 dunlin is the low-noise readout column of a low-light machine-vision image sensor on IHP SG13G2.
 It takes one pinned-photodiode pixel's charge to a held, double-sampled output at a gain of 1 to
-64. The pixel's source follower is a thin-oxide sg13_lv PMOS whose source is tied to its own
-n-well, so it has no body effect and its gate capacitance is bootstrapped off the sense node.
-The rest of the column is thick-oxide: a cascoded PMOS column source, a cascoded common-source
-amplifier with a switched MIM feedback array, bottom-plate double sampling and level shifters
-that lift the 1.2 V sequencer pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs
-the read from a 10 MHz clock.
+64. The pixel's source follower is a thin-oxide sg13_lv PMOS (W 0.3 um, L 0.13 um, 1 uA) whose
+source is tied to its own n-well, so it has no body effect and its gate capacitance is
+bootstrapped off the sense node. It runs at a source-gate voltage near 0.5 V, where its gate
+tunnelling current is 0.08 pA at tt and 0.2 pA at ff_hot. The rest of the column is thick-oxide:
+a cascoded PMOS column source with a sampled mirror gate, a cascoded common-source amplifier with
+a switched MIM feedback array and an input switch that parts it from the line around the
+transfer pulse, bottom-plate double sampling and level shifters that lift the 1.2 V sequencer
+pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from a 10 MHz clock.
 
 ```
- vddl pulses -> level shifters -> rst tx sel col_en az shr_b shr_t shs_b shs_t g[5:0]  (vdda levels)
+ vddl pulses -> level shifters -> rst tx iso sel col_en az shr_b shr_t shs_b shs_t g[5:0]  (vdda levels)
                                          |
   photodiode -tx-+             vsfd      |
-  (bench)        sn -- SF (lv PMOS) -- sel -- col --+-- Cin --+-- OTA --+-- CDS --> outs, outr
-  vrst ---rst----+                                 |  (64 Cu) |  az     |  (2 x 0.49 pF)
-                   other 1023 rows ----------------+          +-- Cf ---+
-                   column source, idle clamp ------+      (1 to 64 Cu, g[5:0])
+  (bench)        sn -- SF (lv PMOS) -- sel -- col --+-- iso --+-- Cin --+-- OTA --+-- CDS --> outs, outr
+  vrst ---rst----+                                 |         |  (64 Cu) |  az     |  (2 x 0.22 pF)
+                   other 1023 rows ----------------+         |          +-- Cf ---+
+                   column source, idle clamp ------+         |      (1 to 64 Cu, g[5:0])
 ```
 
 ## Results
 
-| row of the specification | limit | tt | ss_cold | ff_hot | status |
+| row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| conversion gain at the column line (cg bench) | >= 35 uV/e- | 95.4 | 89.8 | 98.6 | met |
-| read noise at gain 64, estimate from .noise (noise bench) | <= 3 e- rms | 9.14 | 6.24 | 14.6 | pending |
-| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.11 | | | met |
-| gain-64 error (gain64 bench) | within 3 % | -68.8 | -22.4 | -97.3 | pending |
-| read time, 0/100/1000 e- at gain 8 (read bench) | <= 20 us | 6.71 | 6.71 | 6.70 | met |
-| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 9.94 | 9.94 | 9.795 | met at tt, pending at ff_hot |
-| follower terminal pair over the run (read bench) | <= 1.5 V | 1.37 | 1.28 | 1.50 | met |
-| column power (read bench) | <= 200 uW at tt | 90.0 | | | met |
-| amplifier phase margin, lowest of the amplifying and reset loops at gains 1 and 64 (stability bench) | >= 60 deg | 77.3 | 75.6 | 76.3 | met |
-| sequencer self-checking bench and reset test (Icarus) | 0 failures, 0 unknown | 0, 0 | | | met |
+| conversion gain at the column line (cg bench) | >= 35 uV/e- | 179.7 | 172.7 | 184.3 | schematic |
+| conversion gain of the drawn core alone (cg bench, column_core.toml) | >= 35 uV/e- | 183.2 | 178.4 | 183.6 | extracted |
+| read noise at gain 64, estimate from .noise (noise bench) | <= 3 e- rms | 2.12 | not measured | 2.88 | schematic |
+| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.111 |  |  | schematic |
+| gain-64 error (gain64 bench) | within 3 % | 1.48 | 0.242 | -1.74 | schematic |
+| read time, 0/100/1000 e- at gain 8 (read bench) | <= 20 us | 6.21 | 6.21 | 6.21 | schematic |
+| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 9.938 | 9.893 | 9.845 | schematic |
+| follower terminal pair over the run (read bench) | <= 1.5 V | 1.25 | 1.32 | 1.29 | schematic |
+| column power (read bench) | <= 200 uW at tt | 77.4 |  |  | schematic |
+| amplifier phase margin, lowest of six loop states (stability bench) | >= 60 deg | 68.2 | 62.2 | 68.6 | schematic |
+| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 9.94 | 9.892 | 9.847 | schematic |
+| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | -0.12 | 0.019 | -0.55 | schematic |
+| follower pair, bright and saturated pixel (bright bench, own row) | <= 1.5 V | 1.25 | 1.32 | 1.13 | schematic |
+| sequencer self-checking bench and reset test (Icarus) | 0 failures, 0 unknown | 0, 0 | | | RTL |
 
-Every figure is from the schematic with estimated wire loads, in the clean-clone CI run that
-ended 2026-12-20 22:04 UTC (`.ci/run` on commit c26286b, whose last step is
-`signoff run signoff/column.toml`). No figure is from an extracted layout or from the model
-yet. doc/datasheet.md lists the same run row by row. The read noise and the gain-64 error are
-held back by the follower's gate current, which the plan underestimated (design note on the
-follower's gate current). The ratio at ff_hot sits on its floor and moves by about 0.01 with
-changes that leave its signal path alone (design note on the amplifier's reset loop); the
-same gate current is the likely cause of its shortfall, which no run has separated yet.
+Every figure is from the whole sign-off run on the tree of this commit (`signoff run
+signoff/column_core.toml` and `signoff run signoff/column.toml`, the second of which ended
+2026-12-21 03:27 UTC; CI runs the same two commands). "schematic" means the schematic of the drawn
+cells with the sense node's extracted wiring (0.26 fF) added; "extracted" means the netlist
+extracted from layout/column_core.py. No figure is from the model yet. The noise bench did not
+run at ss_cold: its transient stops at its first step there, so that row is open
+(signoff/pending gives the figure of the previous sense node, 1.62 e-). Rows marked "own row"
+are the project's own, added to the locked ones.
 
-Rows that are not met yet, and parts not built yet (the real-number model, the sequencer's
-flow, the drawn core and the planted faults), are listed in signoff/pending with their best
-figure and reason.
+The column's rows are not yet simulated on the extracted core. In the core-alone cg bench the
+extracted netlist moves the dark level by about -115 mV between the samples where the schematic
+moves it by -2 mV. Most of that comes from the kit's post-layout device setting, which drops part
+of each device's overlap and fringe capacitance that the Magic extraction does not put back, and
+the rest from the pixel's sensitivity to it (design note on the extracted core). Everything still
+open, with its best figure and reason, is in signoff/pending; the stretch row (1.5 e- at tt) is
+missed at 2.12 e-.
+
+## Read-noise budget at gain 64
+
+The plan's budget next to the noise bench's per-device listing. Every figure is an estimate from
+.noise of the amplification phase, weighted by the double-sampling transfer with Ts = 2.0 us, and
+is on the schematic. Devices are grouped by block; a group is the root-sum-square of its devices.
+
+| source | plan, tt | noise bench, tt | plan, ff_hot | noise bench, ff_hot |
+|---|---|---|---|---|
+| follower (noise charge and gate shot noise) | 1.9 | 2.11 | 2.6 | 2.85 |
+| column source (mirror, reference, switches) | 0.4 | 0.10 | 0.5 | 0.11 |
+| amplifier | 0.5 | 0.23 | 0.6 | 0.25 |
+| select, tx, rst | (in the line above) | 0.06 | (in the line above) | 0.29 |
+| input switch, gain array, double sampling, level shifters | (in the line above) | 0.07 | (in the line above) | 0.07 |
+| total | 2.0 | 2.12 | 2.7 | 2.88 |
+
+The follower's DC gate current in the same runs: 81 fA at tt and 215 fA at ff_hot. The listing
+covers the twelve largest devices; the groups are taken from it, so the smallest devices are left out.
+
+The follower's line holds both its noise charge (vn C_T / q) and the shot noise of its gate
+current, which the kit's model carries in .noise. The follower sweep (make follower-sweep,
+doc/follower_sweep.md) shows how size and current trade the two. Its single-device figures favour
+a wider follower at ff_hot, but the column's noise bench with W 1 um gave 2.50 e- at tt and 4.11 e-
+at ff_hot, with the conversion gain down to 133 uV/e-, so the follower stays at W 0.3 um.
 
 ![1000 e- read at gain 8, tt](doc/read_1000e_tt.png)
 
-The plot is the 1000 e- read of the same run at tt, drawn by doc/plot_read.tcl. The sense node
-is reset to vrst, drops by the rst feedthrough when rst opens at 1 us, rises while tx is high
-(4.3 to 4.9 us) and settles 0.1 V lower with the transferred charge, and the line follows it.
-The amplifier, released at 2.5 us, is driven into its lower rail while tx is high and settles
-at its signal level before the signal sample at 6.5 us. outr and outs hold the two samples.
+The plot is the 1000 e- read of the same run at tt, drawn by doc/plot_read.tcl. The line rises
+from its 0.5 V clamp with the boost current, the sense node drops by the rst feedthrough when rst
+opens at 1 us, and the line settles with it at 1 uA. While tx is high (4.2 to 4.5 us) the sense
+node is lifted by the transfer gate and the line follows slowly; iso keeps the amplifier at its
+reset level until 4.7 us. The amplifier then settles at its signal level before the signal
+sample at 6.0 us, and outr and outs hold the two samples.
+
+The drawn core (pixel, column source and amplifier, 75 x 82 um) is written by layout/column_core.py
+with the kit's PCells; signoff/column_core.toml checks its DRC and LVS and simulates its extracted
+netlist.
+
+![drawn core](doc/column_core_layout.png)
 
 ## Blocks
 
-| block | file | first cut |
+| block | file | design |
 |---|---|---|
-| pixel | cells/pixel.spice | sg13_lv PMOS follower 0.15/1 um in its own n-well with its drain on vsfd, sg13_hv tx and rst 0.15/0.6 um, PMOS select 1/0.5 um, 103 uV/e- on the sense node at tt |
+| pixel | cells/pixel.spice | sg13_lv PMOS follower 0.3/0.13 um in its own n-well with its drain on vsfd, sg13_hv tx 0.3/0.6 um and rst 0.3/0.45 um, floating diffusion of 0.25 um2, NMOS select 1/0.45 um |
 | other rows | cells/pixel_rows.spice | 1023 off select devices and followers, 1.2 pF of line |
-| column source | cells/csrc.spice | cascoded PMOS mirror, 6 uA from ib_sf = 1 uA, steered into vsfd while disabled, line clamped to vsfd |
-| amplifier | cells/ota.spice | cascoded common source with two-level cascodes, 15 uA branch, 81 to 88 dB, NMOS reset switch with a half-size dummy |
-| gain array | cells/gain_array.spice | 64 unit MIM caps in, 1 + 63 switched units in feedback, gain 64/(1 + code), deselected banks tied to amp, a 0.5 pF load on amp during reset for the reset loop's phase margin |
-| double sampling | cells/cds.spice | two 0.49 pF MIM caps, top-plate transmission gates, bottom-plate switches to ground |
-| level shifter | cells/level_shift.spice | cross-coupled, MIM caps that make it power up with its output low |
-| sequencer | rtl/sequencer.sv | 7-bit counter and registered window compares from a 10 MHz clock |
+| column source | cells/csrc.spice | cascoded PMOS mirror, 1 uA from ib_sf = 1 uA, a 5.5 uA boost while rst is high, mirror gate held on a MIM capacitor while az is low, steered into vsfd while disabled, line clamped to vsfd |
+| amplifier | cells/ota.spice | cascoded common source with two-level cascodes, 15 uA branch, NMOS reset switch (a cell of its own) with a half-size dummy |
+| gain array | cells/gain_array.spice | input switch opened by iso, 64 unit MIM caps in, 1 + 63 switched units in feedback, gain 64/(1 + code), deselected banks tied to amp, a 0.5 pF load on amp during reset |
+| double sampling | cells/cds.spice | two 0.22 pF MIM caps, top-plate transmission gates, bottom-plate switches to ground |
+| level shifter | cells/level_shift.spice | cross-coupled, MIM caps that make it power up with its output low, a starved foot on the tx shifter for a 0.1 us fall |
+| sequencer | rtl/sequencer.sv | 7-bit counter and registered window compares from a 10 MHz clock, 65 clocks a read |
+| drawn core | layout/column_core.py | pixel, column source and amplifier as one cell, matched rows with dummies, every port labelled on metal |
+
+## Read timing
+
+Clocks of 100 ns from the start pulse; each pulse is high over the window given.
+
+| signal | high from | to | note |
+|---|---|---|---|
+| sel, col_en | 0 | 65 | row selected, column source on |
+| rst | idle | 10 | the boost runs while rst is high |
+| az | idle | 25 | amplifier reset; the column source's mirror gate is held from here on |
+| shr_t, shr_b | 26, idle | 41, 40 | reset sample taken when shr_b falls at 40 |
+| iso | 41 | 47 | input capacitor parted from the line |
+| tx | 42 | 45 | transfer, 0.1 us falling edge |
+| shs_t, shs_b | 42, idle | 61, 60 | signal sample taken when shs_b falls at 60 |
+| done | 62 | next start | held outputs valid |
 
 ## Ports of the column
 
@@ -75,9 +132,9 @@ at its signal level before the signal sample at 6.5 us. outr and outs hold the t
 | vdda, vss | supply | 3.3 V, 0 | analog supply and ground |
 | vddl | supply | 1.2 V | level-shifter input side |
 | pd | inout | | photodiode node, driven by the bench charge model |
-| vrst, vsfd | input | 1.1 V, 1.1 V | reset drain and follower drain references |
+| vrst, vsfd | input | 1.1 V, 0.5 V | reset drain and follower drain references |
 | ib_sf, ib_cas, ib_ota | input | 1, 1, 1.5 uA | bias currents drawn out of the pins by the bench |
-| rst, tx, sel, col_en, az, shr_b, shr_t, shs_b, shs_t | input | vddl logic | sequencer pulses |
+| rst, tx, iso, sel, col_en, az, shr_b, shr_t, shs_b, shs_t | input | vddl logic | sequencer pulses |
 | g0 to g5 | input | vddl logic, static | feedback code, gain 64/(1 + code) |
 | outs, outr | output | 0 to vdda | held signal and reset samples, the result is outs minus outr |
 | sn, col, sum, amp | output | analog | probes of the sense node, line, summing node and amplifier output |
@@ -85,11 +142,13 @@ at its signal level before the signal sample at 6.5 us. outr and outs hold the t
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine: `signoff run` judges every
-bench against the specification's locked limits in signoff/column.limits.toml. Only a last line
-of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is on the
-pending list. Besides it, the build uses ngspice 45 with its Icarus co-simulation (d_cosim),
-Icarus Verilog, OpenVAF (for the bench photodiode's Verilog-A charge store), tclsh and make, and
-the kit under `$PDK_ROOT/ihp-sg13g2`.
+bench against the specification's locked limits (signoff/column.limits.toml and
+signoff/column_core.limits.toml). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything still failing is on the pending list. Besides it, the build uses ngspice 45
+with its Icarus co-simulation (d_cosim), Icarus Verilog, OpenVAF (for the bench photodiode's
+Verilog-A charge store), KLayout with the kit's PCells (for the drawn core), tclsh and make, and the
+kit under `$PDK_ROOT/ihp-sg13g2`. The plots and the follower sweep use gnuplot, which CI does not
+need.
 
 ## Use
 
@@ -98,17 +157,21 @@ A typical read, which prints the held outputs of the 0, 100 and 1000 e- reads at
     make read
 
 The tests, which CI runs (measurement tests, the sequencer's bench and reset test, then
-`signoff run` whole):
+`signoff run` whole on the drawn core's configuration and on the column's):
 
     make test
+
+Records kept outside CI: `make follower-sweep` (doc/follower_sweep.md) and `make cosim-variants`
+(doc/cosim_variants.md, the co-simulated benches at other gain codes and charges).
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | cells | one block a file, with column_core.spice and column.spice above them |
+| layout | the drawn core's script and the script for its picture |
 | rtl | sequencer.sv and its build for the co-simulation |
-| benches | ngspice decks, the bench photodiode and the measurement scripts they call |
-| signoff | column.toml, the locked limits and the pending list |
-| tests | measurement tests, sequencer benches and their cases |
-| doc | design review, design notes, plots |
+| benches | ngspice decks, the bench photodiode, the follower sweep and the measurement scripts they call |
+| signoff | column.toml, column_core.toml, the locked limits and the pending list |
+| tests | measurement tests, sequencer benches, planted faults and their cases |
+| doc | datasheet, design review, design notes, plots |

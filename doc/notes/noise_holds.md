@@ -35,3 +35,16 @@ its ac run with the one inside its noise run (output over input-referred noise) 
 with an error when they differ by more than 1 %, so a fallback operating point in either
 run cannot pass as a figure. `signoff sim signoff/column.toml noise` afterwards: 9.14 e-
 at tt, 6.24 at ss_cold, 14.6 at ff_hot, gains agreeing to 5e-7 at tt.
+
+## The held outputs and the column source's held gate (fixed)
+
+With the column source's sampled mirror gate the noise bench stopped converging again: its
+transient failed to start ("timestep too small" at 0.1 ns) once the held gate was given the same
+inductor hold as the other nodes, and without a hold the amplification-phase operating point fell
+back to a transient one that put amp at 3.28 V. Two changes made every operating point of the
+bench converge by DC (gmin stepping) at all three corners. The held gate is tied through a
+noiseless 1e15 ohm, set to 1 ohm after the transient, to a source at its transient level; its
+sampled noise is the same at both samples, so nothing is lost. outs and outr get the next stage's
+input leakage, 1e12 ohm, noiseless, for the whole run; it droops a held 0.22 pF by about 20 uV
+over a read. The photodiode's shutter switch became a smooth conductance (design note on the
+bench photodiode), which removed a "timestep too small" at its clear edge at ff_hot.

@@ -19,3 +19,15 @@ as the shutter reset does in the array, so reads do not carry charge into each o
 the pinning level at 0.3 V the dark pedestal on the sense node was 9 mV, and at 0.15 V it is
 under 1 mV at the typical corner and 16 mV at ff_hot, inside the 20 mV budget. The pinning
 level stays at least 0.5 V below the sense node's reset level (about 1.0 V).
+
+## Clear edge and the charge left at the pinning level
+
+The shutter was an ngspice switch (sw, 1 kOhm on). At ff_hot the noise bench stopped at its clear
+edge with "timestep too small", and the read benches' runs were slowed by it. It is now a
+conductance of 1 mS times a logistic step of 20 mV width in clr, which is the same switch without
+the jump. The clear pulls the store to its pinning level, where the soft knee still holds
+cpd knee ln 2, about 86 e-. At ff_hot these leak through the off transfer gate between the
+samples and set most of the dark pedestal (-15 mV at the line). A clear to 60 mV above the pinning
+level empties the store, and then the dark pedestal at ff_hot is +13 mV at the line, which rails
+the amplifier at gain 64 (gain64 bench at ff_hot on a copy of the tree, -39 %). The clear stays at
+the pinning level until the transfer gate's charge is cancelled in the pixel (signoff/pending).
