@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/column.toml
 CORE_CONFIG := signoff/column_core.toml
 
-.PHONY: all va gds read test follower-sweep cosim-variants clean
+.PHONY: all va gds read test follower-sweep cosim-variants crossings clean
 
 all: sequencer va gds benches/read_save.inc
 
@@ -39,6 +39,11 @@ follower-sweep:
 # a time (about half an hour); writes doc/cosim_variants.md and is not part of test
 cosim-variants: all
 	SIGNOFF=$(SIGNOFF) tclsh benches/cosim_variants.tcl build/cosim_variants doc/cosim_variants.md
+
+# Shortest bench of each block at the crossings of the specification's ranges, three ngspice runs
+# at a time (about 35 minutes); writes doc/crossings.md and is not part of test
+crossings: sequencer va gds
+	SIGNOFF=$(SIGNOFF) tclsh benches/crossings/crossings.tcl build/crossings doc/crossings.md
 
 test: all
 	tclsh tests/measure/run.tcl

@@ -26,19 +26,18 @@ Vrstp rstp 0 PWL(0 0 {t0+1u} 0 {t0+1.002u} {vdd} {t1+1u} {vdd} {t1+1.002u} 0)
 Rrstp rstp rst 1k
 Vrstbp rstbp 0 PWL(0 {vdd} {t0+1u} {vdd} {t0+1.002u} 0 {t1+1u} 0 {t1+1.002u} {vdd})
 Rrstbp rstbp rst_b 1k
-Vtxp txp 0 PWL(0 0 {t1+4.2u} 0 {t1+4.202u} {vdd} {t1+4.5u} {vdd} {t1+4.6u} 0)
+Vtxp txp 0 PWL(0 0 {t1-1.5u} 0 {t1-1.498u} {vdd} {t1-1.2u} {vdd} {t1-1.198u} 0
++ {t1+4.2u} 0 {t1+4.202u} {vdd} {t1+4.5u} {vdd} {t1+4.502u} 0)
 Rtxp txp tx 1k
 Vaz az 0 {vdd}
 Vazb az_b 0 0
 
-* photodiode: 20,000 e- collected before the second read
+* photodiode: the row's electronic shutter (tx under reset), then 20,000 e- before the second read
 XPD pd clr 0 photodiode
-Vclr clr 0 PWL(0 0 {t1-1.5u} 0 {t1-1.49u} 1.2 {t1-1.3u} 1.2 {t1-1.29u} 0)
+Vclr clr 0 0
 Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {20000*q/0.1u} {t1-0.89u} {20000*q/0.1u} {t1-0.88u} 0)
 
 XCORE col pd sn sum amp rst rst_b tx sel col_en col_en_b az az_b vrst vsfd ib_sf ib_cas ib_ota vdda 0 column_core
-* the sense node's wiring inside the drawn core, as extracted from it
-XWSN sn 0 cparasitic c=0.26f
 XROWS col vrst vsfd vdda 0 pixel_rows
 Vg gon 0 {vdd}
 XGAIN col sum amp az 0 gon gon gon gon gon gon gon 0 0 0 0 0 0 vdda 0 gain_array
@@ -48,9 +47,9 @@ XGAIN col sum amp az 0 gon gon gon gon gon gon gon 0 0 0 0 0 0 vdda 0 gain_array
 
 .control
 tran 10n 18u 0 10n
-let gate_source = abs(v(sn) - v(xcore.xpix.src))
+let gate_source = abs(v(sn) - v(xcore.xpix_src))
 let gate_drain = abs(v(sn) - v(vsfd))
-let source_drain = abs(v(xcore.xpix.src) - v(vsfd))
+let source_drain = abs(v(xcore.xpix_src) - v(vsfd))
 meas tran gs_select max gate_source from=0 to=8u
 meas tran gd_select max gate_drain from=0 to=8u
 meas tran sd_select max source_drain from=0 to=8u

@@ -21,24 +21,23 @@ Ven enp 0 PWL(0 0 {t0-10n} 0 {t0} {vdd} {t2+7u} {vdd} {t2+7.01u} 0)
 Ren enp col_en 1k
 Venb enbp 0 PWL(0 {vdd} {t0-10n} {vdd} {t0} 0 {t2+7u} 0 {t2+7.01u} {vdd})
 Renb enbp col_en_b 1k
-Vrstp rstp 0 PULSE({vdd} 0 {t0+1u} 2n 2n 6u 8u)
+Vrstp rstp 0 PULSE({vdd} 0 {t0+1u} 2n 2n 5.2u 8u)
 Rrstp rstp rst 1k
-Vrstbp rstbp 0 PULSE(0 {vdd} {t0+1u} 2n 2n 6u 8u)
+Vrstbp rstbp 0 PULSE(0 {vdd} {t0+1u} 2n 2n 5.2u 8u)
 Rrstbp rstbp rst_b 1k
-Vtxp txp 0 PULSE(0 {vdd} {t0+4.2u} 2n 100n 0.3u 8u)
+Vtxp txp txs PULSE(0 {vdd} {t0+4.2u} 2n 2n 0.3u 8u)
 Rtxp txp tx 1k
 Vaz az 0 {vdd}
 Vazb az_b 0 0
 
-* photodiode, shutter reset before each read
+* photodiode: the row's electronic shutter (tx under reset) before each read
 XPD pd clr 0 photodiode
-Vclr clr 0 PULSE(0 1.2 {t0-1.5u} 2n 2n 0.2u 8u)
+Vclr clr 0 0
+Vtxs txs 0 PULSE(0 {vdd} {t0-1.5u} 2n 2n 0.3u 8u)
 Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {1000*q/0.1u} {t1-0.89u} {1000*q/0.1u} {t1-0.88u} 0)
 Isn sn 0 PWL(0 0 {t2+4.6u} 0 {t2+4.61u} {1000*q/0.1u} {t2+4.71u} {1000*q/0.1u} {t2+4.72u} 0)
 
 XCORE col pd sn sum amp rst rst_b tx sel col_en col_en_b az az_b vrst vsfd ib_sf ib_cas ib_ota vdda 0 column_core
-* the sense node's wiring inside the drawn core, as extracted from it
-XWSN sn 0 cparasitic c=0.26f
 XROWS col vrst vsfd vdda 0 pixel_rows
 * Cin of the gain array, 64 units, on the held summing node
 Vg gon 0 {vdd}

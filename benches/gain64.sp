@@ -27,7 +27,7 @@ Vreset reset_n 0 PWL(0 {vddl} 10n {vddl} 12n 0 150n 0 152n {vddl})
 Vstart start 0 PWL(0 0 {t0-52n} 0 {t0-50n} {vddl} {t0+50n} {vddl} {t0+52n} 0
 + {t1-52n} 0 {t1-50n} {vddl} {t1+50n} {vddl} {t1+52n} 0)
 Vtxen tx_en 0 {vddl}
-XSEQ clk reset_n start tx_en rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
+XSEQ clk reset_n start tx_en shutter rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
 
 * gain 64/(1 + code), static pins through 1 kOhm
 Vg0 gs0 0 {vddl*(code - 2*floor(code/2))}
@@ -45,8 +45,9 @@ Rg5 gs5 g5 1k
 
 * photodiode: shutter reset and exposure before each read
 XPD pd clr 0 photodiode
-Vclr clr 0 PWL(0 0 {t0-1.5u} 0 {t0-1.49u} {vddl} {t0-1.3u} {vddl} {t0-1.29u} 0
-+ {t1-1.5u} 0 {t1-1.49u} {vddl} {t1-1.3u} {vddl} {t1-1.29u} 0)
+Vshutter shutter 0 PWL(0 0 {t0-1.5u} 0 {t0-1.49u} {vddl} {t0-1.2u} {vddl} {t0-1.19u} 0
++ {t1-1.5u} 0 {t1-1.49u} {vddl} {t1-1.2u} {vddl} {t1-1.19u} 0)
+Vclr clr 0 0
 Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {charge*q/0.1u} {t1-0.89u} {charge*q/0.1u} {t1-0.88u} 0)
 
 XCOL pd sn col sum amp outs outr rst tx iso sel col_en az shr_b shr_t shs_b shs_t

@@ -31,7 +31,7 @@ Vrbp rbp 0 pwl(0 {hi} {t0+4u} {hi} {t0+4u+2n} 0 {t0+4.2u} 0 {t0+4.2u+2n} {hi})
 Rrbp rbp shr_b 1k
 Visop isop 0 pwl(0 0 {t0+4.1u} 0 {t0+4.1u+2n} {hi} {t0+4.7u} {hi} {t0+4.7u+2n} 0)
 Risop isop iso 1k
-Vtxp txp 0 pwl(0 0 {t0+4.2u} 0 {t0+4.2u+2n} {hi} {t0+4.5u} {hi} {t0+4.5u+2n} 0)
+Vtxp txp 0 pwl(0 0 0.5u 0 0.502u {hi} 0.8u {hi} 0.802u 0 {t0+4.2u} 0 {t0+4.2u+2n} {hi} {t0+4.5u} {hi} {t0+4.5u+2n} 0)
 Rtxp txp tx 1k
 Vstp stp 0 pwl(0 0 {t0+4.2u} 0 {t0+4.2u+2n} {hi})
 Rstp stp shs_t 1k
@@ -46,9 +46,9 @@ Rg3 0 g3 1k
 Rg4 0 g4 1k
 Rg5 0 g5 1k
 
-* an empty photodiode
+* a photodiode emptied by the row's electronic shutter (tx under reset) at 0.5 us
 XPD pd clr 0 photodiode
-Vclr clr 0 pwl(0 0 0.5u 0 0.51u {hi} 0.7u {hi} 0.71u 0)
+Vclr clr 0 0
 
 XCOL pd sn col sum amp outs outr rst tx iso sel col_en az shr_b shr_t shs_b shs_t
 + g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda 0 column
@@ -60,23 +60,25 @@ Cnextr outr 0 50f
 * amplification phase, so each is held at its transient level through 1e13 H, which passes
 * the DC gate current and leaves the node free above a few hertz, damped by 1e13 ohm. The
 * 1e15 ohm in series keeps each hold open during the transient and is set to 1 ohm after it.
+* The inductors are 1 uH during the transient and set to 1e13 H after it: at 1e13 H the fast
+* transfer-gate edges stopped the transient with "timestep too small".
 * Both sample top plates float between samples.
 Rswsn sn snl 1e15 noisy=0
-Lsn snl snhold 1e13
+Lsn snl snhold 1u
 Rsn sn snhold 1e13 noisy=0
 Vsnhold snhold 0 dc 1.1
 Rswsum sum suml 1e15 noisy=0
-Lsum suml servo 1e13
+Lsum suml servo 1u
 Rsum sum servo 1e13 noisy=0
 Vservo servo amp dc 0
 * The gain array's reset-load plate floats while az is low too, at the reset level. It is held
 * by name inside the array at amp's level, through 1e13 H, once the 1e15 ohm is set to 1 ohm.
 * The column source's mirror gate sits on its capacitor while az is low, so its noise is frozen
 * and the same at both samples. It is tied to its transient level for the small-signal runs.
-Rswheld xcol.xcore.xsrc.held heldhold 1e15 noisy=0
+Rswheld xcol.xcore.xsrc_held heldhold 1e15 noisy=0
 Vheldhold heldhold 0 dc 2.2
 Rswplate xcol.xgain.az_plate platel 1e15 noisy=0
-Lplate platel amp 1e13
+Lplate platel amp 1u
 Rplate xcol.xgain.az_plate amp 1e13 noisy=0
 * Held outputs: the next stage's input leakage, 1e12 ohm, gives them a DC path. It droops a held
 * 0.5 pF by under 20 uV over a read, and without it the operating point does not converge.
@@ -90,7 +92,7 @@ tran 10n 6u 0 10n
 meas tran sn_level find v(sn) at=5.9u
 meas tran sum_level find v(sum) at=5.9u
 meas tran amp_level find v(amp) at=5.9u
-meas tran held_level find v(xcol.xcore.xsrc.held) at=5.9u
+meas tran held_level find v(xcol.xcore.xsrc_held) at=5.9u
 let servo_offset = sum_level - amp_level
 let vddl_level = v(vddl)[0]
 set hi = "$&vddl_level"
@@ -111,11 +113,13 @@ alter @Vtxp[pwl] = [ 0 0 ]
 alter @Visop[pwl] = [ 0 0 ]
 alter @Vstp[pwl] = [ 0 $hi ]
 alter @Vsbp[pwl] = [ 0 $hi ]
-alter @Vclr[pwl] = [ 0 0 ]
 alter Rswsn = 1
 alter Rswsum = 1
 alter Rswplate = 1
 alter Rswheld = 1
+alter Lsn = 1e13
+alter Lsum = 1e13
+alter Lplate = 1e13
 
 op
 let sn_op = v(sn)

@@ -20,7 +20,8 @@ Vclk clk 0 PULSE(0 {vddl} 100n 2n 2n 48n 100n)
 Vreset reset_n 0 PWL(0 {vddl} 10n {vddl} 12n 0 150n 0 152n {vddl})
 Vstart start 0 PWL(0 0 {t0-52n} 0 {t0-50n} {vddl} {t0+50n} {vddl} {t0+52n} 0)
 Rtxen 0 tx_en 1k
-XSEQ clk reset_n start tx_en rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
+Rshutter 0 shutter 1k
+XSEQ clk reset_n start tx_en shutter rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
 
 * gain 1, code 63
 Vgon gon 0 {vddl}
@@ -31,9 +32,9 @@ Rg3 gon g3 1k
 Rg4 gon g4 1k
 Rg5 gon g5 1k
 
-* an empty photodiode
+* photodiode, idle: these reads have no transfer
 XPD pd clr 0 photodiode
-Vclr clr 0 PWL(0 0 0.5u 0 0.51u {vddl} 0.7u {vddl} 0.71u 0)
+Vclr clr 0 0
 
 XCOL pd sn col sum amp outs outr rst tx iso sel col_en az shr_b shr_t shs_b shs_t
 + g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda 0 column

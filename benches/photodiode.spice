@@ -1,8 +1,8 @@
 * pinned photodiode for the benches
 * Electrons are put in by the bench as a current out of pd. The store (pinned_pd,
 * benches/va) follows cpd below the pinning level and almost nothing above it, so a
-* transfer stops once the diode is empty. clr high empties it to the pinning level,
-* as the shutter reset does before each exposure.
+* transfer stops once the diode is empty. clr high empties it to the pinning level. The column
+* benches hold clr low and empty the diode with the row's own shutter (tx under reset).
 .subckt photodiode pd clr vss vpin=0.15 cpd=2f
 Nstore pd vss pinned_store
 .model pinned_store pinned_pd vpin={vpin} cpd={cpd} cmin=0.01f knee=0.01

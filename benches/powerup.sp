@@ -25,7 +25,7 @@ Vstart start 0 PWL(0 0 {t0-52n} 0 {t0-50n} {vddl} {t0+50n} {vddl} {t0+52n} 0
 + {t2-52n} 0 {t2-50n} {vddl} {t2+50n} {vddl} {t2+52n} 0
 + {t3-52n} 0 {t3-50n} {vddl} {t3+50n} {vddl} {t3+52n} 0)
 Vtxen tx_en 0 {vddl}
-XSEQ clk reset_n start tx_en rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
+XSEQ clk reset_n start tx_en shutter rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
 
 * gain 8, code 7, static pins through 1 kOhm
 Vgon gon 0 PWL(0 0 4u 0 4.5u {vddl})
@@ -39,10 +39,11 @@ Rg5 0 g5 1k
 * photodiode: shutter reset 1.5 us and exposure 1 us before each read, both after
 * the previous read's transfer
 XPD pd clr 0 photodiode
-Vclr clr 0 PWL(0 0 {t0-1.5u} 0 {t0-1.49u} {vddl} {t0-1.3u} {vddl} {t0-1.29u} 0
-+ {t1-1.5u} 0 {t1-1.49u} {vddl} {t1-1.3u} {vddl} {t1-1.29u} 0
-+ {t2-1.5u} 0 {t2-1.49u} {vddl} {t2-1.3u} {vddl} {t2-1.29u} 0
-+ {t3-1.5u} 0 {t3-1.49u} {vddl} {t3-1.3u} {vddl} {t3-1.29u} 0)
+Vshutter shutter 0 PWL(0 0 {t0-1.5u} 0 {t0-1.49u} {vddl} {t0-1.2u} {vddl} {t0-1.19u} 0
++ {t1-1.5u} 0 {t1-1.49u} {vddl} {t1-1.2u} {vddl} {t1-1.19u} 0
++ {t2-1.5u} 0 {t2-1.49u} {vddl} {t2-1.2u} {vddl} {t2-1.19u} 0
++ {t3-1.5u} 0 {t3-1.49u} {vddl} {t3-1.2u} {vddl} {t3-1.19u} 0)
+Vclr clr 0 0
 Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {100*q/0.1u} {t1-0.89u} {100*q/0.1u} {t1-0.88u} 0
 + {t2-1u} 0 {t2-0.99u} {1000*q/0.1u} {t2-0.89u} {1000*q/0.1u} {t2-0.88u} 0)
 

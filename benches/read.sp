@@ -30,7 +30,7 @@ Vstart start 0 PWL(0 0 {t0-52n} 0 {t0-50n} {vddl} {t0+50n} {vddl} {t0+52n} 0
 + {t1-52n} 0 {t1-50n} {vddl} {t1+50n} {vddl} {t1+52n} 0
 + {t2-52n} 0 {t2-50n} {vddl} {t2+50n} {vddl} {t2+52n} 0)
 Vtxen tx_en 0 {vddl}
-XSEQ clk reset_n start tx_en rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
+XSEQ clk reset_n start tx_en shutter rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
 
 * gain 64/(1 + code), static pins through 1 kOhm
 Vg0 gs0 0 {vddl*(code - 2*floor(code/2))}
@@ -49,9 +49,10 @@ Rg5 gs5 g5 1k
 * photodiode: shutter reset 1.5 us and exposure 1 us before each read, both after
 * the previous read's transfer
 XPD pd clr 0 photodiode
-Vclr clr 0 PWL(0 0 {t0-1.5u} 0 {t0-1.49u} {vddl} {t0-1.3u} {vddl} {t0-1.29u} 0
-+ {t1-1.5u} 0 {t1-1.49u} {vddl} {t1-1.3u} {vddl} {t1-1.29u} 0
-+ {t2-1.5u} 0 {t2-1.49u} {vddl} {t2-1.3u} {vddl} {t2-1.29u} 0)
+Vshutter shutter 0 PWL(0 0 {t0-1.5u} 0 {t0-1.49u} {vddl} {t0-1.2u} {vddl} {t0-1.19u} 0
++ {t1-1.5u} 0 {t1-1.49u} {vddl} {t1-1.2u} {vddl} {t1-1.19u} 0
++ {t2-1.5u} 0 {t2-1.49u} {vddl} {t2-1.2u} {vddl} {t2-1.19u} 0)
+Vclr clr 0 0
 Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {0.1*charge*q/0.1u} {t1-0.89u} {0.1*charge*q/0.1u} {t1-0.88u} 0
 + {t2-1u} 0 {t2-0.99u} {charge*q/0.1u} {t2-0.89u} {charge*q/0.1u} {t2-0.88u} 0)
 
@@ -80,7 +81,7 @@ echo "gain_code = $&code"
 echo "read_electrons_0 = 0"
 echo "read_electrons_1 = $&charge_low"
 echo "read_electrons_2 = $&charge"
-wrdata read_wave.txt v(outs) v(outr) v(sn) v(xcol.xcore.xpix.src) v(vsfd) v(col) v(sum) v(amp) v(done)
+wrdata read_wave.txt v(outs) v(outr) v(sn) v(xcol.xcore.xpix_src) v(vsfd) v(col) v(sum) v(amp) v(done)
 * thick-oxide pairs are judged on the 10 ns grid, which keeps the table small
 linearize
 wrdata read_nodes.txt all

@@ -1,10 +1,10 @@
 * Read sequencer co-simulated in Icarus, with bridges to the analog side
 
-.subckt sequencer_drive clk reset_n start tx_en rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl vss
+.subckt sequencer_drive clk reset_n start tx_en shutter rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl vss
 
 * Input thresholds
-ain [%vd(clk vss) %vd(reset_n vss) %vd(start vss) %vd(tx_en vss)]
-+ [d_clk d_reset_n d_start d_tx_en] sequencer_in
+ain [%vd(clk vss) %vd(reset_n vss) %vd(start vss) %vd(tx_en vss) %vd(shutter vss)]
++ [d_clk d_reset_n d_start d_tx_en d_shutter] sequencer_in
 .model sequencer_in adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=0.1n fall_delay=0.1n
 
 * Sequencer logic
@@ -16,7 +16,7 @@ ain [%vd(clk vss) %vd(reset_n vss) %vd(start vss) %vd(tx_en vss)]
 * delay d_cosim cuts the step back to just after the output, and if ngspice then rejects the shorter
 * step, Icarus is left ahead of ngspice. The shim reports that as a time reversal error, which
 * voids the run.
-asequencer [d_clk d_reset_n d_start d_tx_en]
+asequencer [d_clk d_reset_n d_start d_tx_en d_shutter]
 + [d_rst d_tx d_iso d_sel d_col_en d_az d_shr_b d_shr_t d_shs_b d_shs_t d_done] sequencer_logic
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=2.5n
 

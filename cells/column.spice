@@ -10,7 +10,7 @@ XCDS amp outs outr shr_t_h shr_t_b shr_b_h shr_b_b shs_t_h shs_t_b shs_b_h shs_b
 
 * sequencer pulses to vdda
 XLRST rst rst_h rst_b vddl vdda vss level_shift
-XLTX tx tx_h tx_b vddl vdda vss level_shift wfoot=0.3u lfoot=7u $ starved foot, a 0.06 to 0.16 us fall: the transfer gate's channel then drains to the sense node instead of partly into the photodiode
+XLTX tx tx_h tx_b vddl vdda vss level_shift
 XLISO iso iso_h iso_b vddl vdda vss level_shift
 XLSEL sel sel_h sel_b vddl vdda vss level_shift
 XLEN col_en col_en_h col_en_b vddl vdda vss level_shift
@@ -27,10 +27,6 @@ XLG2 g2 g2_h g2_b vddl vdda vss level_shift
 XLG3 g3 g3_h g3_b vddl vdda vss level_shift
 XLG4 g4 g4_h g4_b vddl vdda vss level_shift
 XLG5 g5 g5_h g5_b vddl vdda vss level_shift
-
-* The sense node's wiring inside the drawn core, as extracted from it (0.26 fF, mostly to vss and
-* the follower's source). It stands in while these rows simulate the core's schematic.
-XWSN sn vss cparasitic c=0.26f
 
 * row and control wiring
 XWRST rst_h vss cparasitic c=20f $ reset line across the pixel row

@@ -352,3 +352,112 @@ shows where it stands.
      - A bench of its own: the row is selected while its sense node sits at 0.4 V, then a read
        transfers 20,000 e-.
      - bright bench at every corner (bright_follower_rating row, largest follower pair).
+
+Review of the fourth revision
+-----------------------------
+
+The extracted core showed a dark pedestal of about -115 mV at the line (design note on the
+extracted core), and the fourth revision changes how the row is emptied and driven. A first
+version of it drove tx to 1.1 V from a reference of its own, raised vrst to 1.3 V and vsfd to 0.7 V,
+and emptied the photodiode with a shutter pulse through tx. A reviewer with only the
+specification and that plan ran the extracted core with it, alone and in a whole-column read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - With tx at 1.1 V the transfer ends in a subthreshold tail: an empty photodiode node is
+       kicked above the channel and nothing flows, a full one is drained from below and stops
+       lower. Dark-subtracted 1000 e- against 100 e- read in a ratio of 22, 17.5 and 28 at tt,
+       ss_cold and ff_hot on the core, and 20.5 in a whole-column read at tt.
+     - blocker
+     - The 1.1 V tx level was dropped. tx goes to VDDA, where the photodiode side follows the
+       sense node; the shutter through tx sets the same end state before every exposure.
+     - read bench at every corner (read_ratio rows), cg bench (conversion gain through tx).
+   * - After power-up or a long idle the photodiode side sits above a 1.1 V channel, and the
+       shutter cannot pull it down: the first reads lose up to half their charge. The benches hid
+       this with a bench clear at the start.
+     - blocker
+     - With tx at VDDA the shutter empties the node from any state. No column bench uses the
+       bench clear any more.
+     - every column bench starts from the transient fallback with clr held low; powerup bench
+       (powerup_ratio, powerup_dark_repeat).
+   * - The sense node's extracted wiring would be counted twice: the 0.26 fF stand-in in
+       column.spice and the benches, and the extraction itself.
+     - major
+     - The stand-in is removed wherever the extracted core is simulated.
+     - cg bench of signoff/column.toml against the core-alone cg bench of signoff/column_core.toml.
+   * - With vrst 1.3 V and the boost on, the line reached 2.6 to 2.9 V during reset at ss_cold,
+       with 0.71 V across the select device and the column source in triode.
+     - minor
+     - vrst and vsfd stay at 1.1 V and 0.5 V.
+     - read bench at ss_cold; bright bench (bright_follower_rating).
+   * - The tx driver on its own 1.1 V supply overshot to 1.19 to 1.24 V at the start of each fall.
+     - minor
+     - No separate tx driver: tx comes from its level shifter at VDDA.
+     - none needed.
+   * - A shutter request during a read is ignored: tx follows shutter only while the sequencer is
+       idle.
+     - minor
+     - Kept, and stated with the sequencer's ports. The benches pulse shutter 1.5 us before each
+       start, after the previous read has ended.
+     - sequencer bench (shutter held into a read and raised inside one).
+
+The revision as built keeps tx at VDDA with a fast fall, the shutter through tx and vrst and vsfd at
+1.1 V and 0.5 V. A second reviewer, again with only the specification and that plan, worked it on
+the extracted core. A trial of longer sample windows (Ts 3.0 us) was part of that plan and was
+dropped after the whole run: it made the gain-64 error worse at tt (-5.0 % against -2.2 %).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - The read bench's measurement flattened the column's schematic and looked for the
+       follower's source as xcol.xcore.xpix.src, which the extracted core names
+       xcol.xcore.xpix_src: every read row gave no value. Its reset-sample edge also stayed at
+       the old window.
+     - blocker
+     - The measurement renames nets below the core as the extraction does (a procedure of the
+       netlist package, with its own test) and the save list uses the same rule.
+     - read bench at every corner (read rows); tests/measure (netlist_flat_below_prefix).
+   * - The core-alone cg benches fired their second and third shutter pulses while rst was low,
+       which the sequencer never does, so the direct-injection reference and the transfer-error
+       figure were wrong.
+     - major
+     - rst is high from 0.2 us after the signal sample to 1 us after each start, and every
+       shutter pulse falls inside it.
+     - cg bench of both configurations at every corner.
+   * - The transfer is incomplete: the photodiode node ends lower after a bright read (0.450 V
+       dark, 0.344 V after 1000 e- at tt), and about 18 % of the charge stays there until the next
+       shutter. The conversion gain through tx is about 171 uV/e- where charge put on the sense
+       node gives 208. The noise bench refers its noise to charge on the sense node, so read noise
+       per photo-electron is higher by about 1.2, which would put ff_hot above 3 e-.
+     - blocker
+     - Not fixed. The loss is linear (ratio 10.08 at tt and ff_hot in the reviewer's bench) and the
+       next dark read moves by 0.2 mV or less, but the noise figure is not yet referred through tx.
+     - listed in signoff/pending (read_noise_referral).
+   * - Gain 64 at ff_hot is -6.5 % with Ts 3.0 us. The loop gain at gain 64 is 36.5 dB (1.5 % of
+       error) and settling adds about 0.04 %, so longer windows cannot recover the rest.
+     - blocker
+     - Not fixed. The windows went back to Ts 2.0 us; the error is listed with its figures and
+       what was measured (design note on gain 64 on the extracted core).
+     - gain64 bench at every corner; listed in signoff/pending.
+   * - The read ratio at ss_cold was 10.197 against 10.2. The first dark read after start-up
+       differs from a dark read after 1000 e- by about 1 mV at the line.
+     - major
+     - Not fixed in the circuit. The read and power-up benches keep their first read as the dark
+       reference, so the rows show it.
+     - read and powerup benches at every corner (read_ratio, powerup_ratio).
+   * - read_post compared the amplifier against the wrong reset edge after the window change
+       (cds_error_mv 1356 at ss_cold).
+     - minor
+     - The windows and the edge went back together.
+     - read bench (cds_error_mv printed).

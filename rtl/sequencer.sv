@@ -4,6 +4,8 @@
 // without decode glitches. done rises when the held output is valid and stays high until the next
 // start, and tx_en is sampled with start, so a read keeps its kind even if tx_en moves during it.
 // iso parts the amplifier's input capacitor from the line around the transfer pulse, in every read.
+// While idle, with the row in reset, tx follows shutter: that empties the photodiode into the held
+// sense node and starts the row's exposure (the electronic shutter).
 
 // ivlng advances Icarus in steps of the design's time precision, so the file carries a timescale.
 // With the default of 1 s the co-simulation would stall.
@@ -14,6 +16,7 @@ module sequencer (
     input  logic reset_n,
     input  logic start,
     input  logic tx_en,
+    input  logic shutter,
     output logic rst,
     output logic tx,
     output logic iso,
@@ -89,7 +92,8 @@ module sequencer (
             az     <= !(next_running && next_count >= 7'(AZ_OFF));
             shr_t  <= next_running && next_count >= 7'(SHR_T_ON) && next_count < 7'(SHR_T_OFF);
             shr_b  <= !(next_running && next_count >= 7'(SHR_B_OFF) && next_count < 7'(SHR_B_ON));
-            tx     <= next_running && transfer && next_count >= 7'(TX_ON) && next_count < 7'(TX_OFF);
+            tx     <= next_running ? transfer && next_count >= 7'(TX_ON) && next_count < 7'(TX_OFF)
+                                   : shutter;
             iso    <= next_running && next_count >= 7'(ISO_ON) && next_count < 7'(ISO_OFF);
             shs_t  <= next_running && next_count >= 7'(SHS_T_ON) && next_count < 7'(SHS_T_OFF);
             shs_b  <= !(next_running && next_count >= 7'(SHS_B_OFF) && next_count < 7'(SHS_B_ON));

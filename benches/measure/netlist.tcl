@@ -143,3 +143,15 @@ proc netlist::mos_pairs {leaves kinds} {
     }
     return $pairs
 }
+
+# Net names below prefix as a flat extraction writes them, where x1.n becomes x1_n
+proc netlist::flat_below {nets prefix} {
+    set renamed {}
+    foreach net $nets {
+        if {[string first $prefix $net] == 0} {
+            set net $prefix[string map {. _} [string range $net [string length $prefix] end]]
+        }
+        lappend renamed $net
+    }
+    return $renamed
+}

@@ -81,9 +81,9 @@ if {[catch {
 
     # thin-oxide follower, every sample of the run
     set follower {
-        {gate-source sn v(xcol.xcore.xpix.src)}
+        {gate-source sn v(xcol.xcore.xpix_src)}
         {gate-drain sn vsfd}
-        {source-drain v(xcol.xcore.xpix.src) vsfd}
+        {source-drain v(xcol.xcore.xpix_src) vsfd}
     }
     set pairs {}
     foreach pair $follower {
@@ -111,8 +111,19 @@ if {[catch {
     set leaves [netlist::flatten $subckts column xcol [lrange $column 1 end-1]]
     set nodes [measure::read_table [file join $run read_nodes.txt]]
     set pairs {}
+    # the drawn core is simulated from its flat extraction
+    set core ""
+    foreach instance [lindex [dict get $subckts column] 1] {
+        if {[lindex $instance 2] eq "column_core"} {
+            set core "xcol.[lindex $instance 0]."
+        }
+    }
+    if {$core eq ""} {
+        error "column has no instance of column_core"
+    }
     foreach pair [netlist::mos_pairs $leaves {sg13_hv_nmos sg13_hv_pmos}] {
         lassign $pair label a b
+        lassign [netlist::flat_below [list $a $b] $core] a b
         lappend pairs [list $label [Column $nodes $a] [Column $nodes $b]]
     }
     set zero {}

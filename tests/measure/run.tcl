@@ -437,6 +437,12 @@ test netlist_pairs_skip_shorted_terminals {
     same [lsearch -inline -index 0 $pairs {x.xi2.xm2 sb}] {{x.xi2.xm2 sb} q 0}
 }
 
+test netlist_flat_below_prefix {
+    same [netlist::flat_below {x.xc.xa.n x.xc.top x.other.n 0} x.xc.] {x.xc.xa_n x.xc.top x.other.n 0}
+    same [netlist::flat_below {x.xc.xa.xb.n} x.xc.] {x.xc.xa_xb_n}
+    same [netlist::flat_below {} x.xc.] {}
+}
+
 test netlist_bad_input {
     raises {netlist::read_subckts [list [netlist_case no_such.spice]]} "*no file*"
     raises {netlist::read_subckts [list [netlist_case unterminated.spice]]} "*ends inside .subckt open"

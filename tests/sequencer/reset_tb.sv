@@ -12,6 +12,7 @@ module reset_tb;
     logic reset_n;
     logic start;
     logic tx_en;
+    logic shutter;
 
     logic [NUM_OUTPUTS-1:0] outputs;
     logic [NUM_OUTPUTS-1:0] seen_unknown = '0;
@@ -19,7 +20,7 @@ module reset_tb;
     int                     seed = 11;
 
     sequencer dut (
-        .clk(clk), .reset_n(reset_n), .start(start), .tx_en(tx_en),
+        .clk(clk), .reset_n(reset_n), .start(start), .tx_en(tx_en), .shutter(shutter),
         .rst(outputs[0]), .tx(outputs[1]), .iso(outputs[2]), .sel(outputs[3]), .col_en(outputs[4]),
         .az(outputs[5]), .shr_b(outputs[6]), .shr_t(outputs[7]), .shs_b(outputs[8]), .shs_t(outputs[9]),
         .done(outputs[10])
@@ -44,6 +45,7 @@ module reset_tb;
         reset_n = 1'bx;
         start = 1'bx;
         tx_en = 1'bx;
+        shutter = 1'bx;
         #(PERIOD * 3.45);
 
         // Reset between clock edges, with start still unknown
@@ -54,12 +56,14 @@ module reset_tb;
 
         // Idle after release with tx_en left unknown, which a quiet sequencer never samples
         start = 1'b0;
+        shutter = 1'b0;
         #(PERIOD * 2);
         reset_n = 1'b1;
         #(PERIOD * 20);
 
         // One read of a random kind, to show that no unknown was held inside
         tx_en = $random(seed);
+        shutter = $random(seed);
         start = 1'b1;
         #PERIOD;
         start = 1'b0;

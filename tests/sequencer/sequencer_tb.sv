@@ -12,11 +12,12 @@ module sequencer_tb;
     logic reset_n;
     logic start = 1'b0;
     logic tx_en = 1'b1;
+    logic shutter = 1'b0;
 
     logic rst, tx, iso, sel, col_en, az, shr_b, shr_t, shs_b, shs_t, done;
 
     sequencer dut (
-        .clk(clk), .reset_n(reset_n), .start(start), .tx_en(tx_en),
+        .clk(clk), .reset_n(reset_n), .start(start), .tx_en(tx_en), .shutter(shutter),
         .rst(rst), .tx(tx), .iso(iso), .sel(sel), .col_en(col_en), .az(az),
         .shr_b(shr_b), .shr_t(shr_t), .shs_b(shs_b), .shs_t(shs_t), .done(done)
     );
@@ -39,11 +40,13 @@ module sequencer_tb;
     int  clocks_since_start = -1;
     bit  read_transfer = 1'b0;
     bit  read_active = 1'b0;
+    bit  shutter_tx = 1'b0;
 
     always @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             clocks_since_start = -1;
             read_active = 1'b0;
+            shutter_tx = 1'b0;
         end else begin
             if (clocks_since_start >= 0)
                 clocks_since_start++;
@@ -52,17 +55,18 @@ module sequencer_tb;
                 read_transfer = tx_en;
             end
             read_active = clocks_since_start >= 0 && clocks_since_start * 0.1 < READ_US - 0.05;
+            shutter_tx = !read_active && shutter;
         end
     end
 
     function automatic bit expected(int index);
         real t_us;
         bit  asserted;
-        if (!reset_n || clocks_since_start < 0)
+        if (!reset_n)
             return idle[index];
         t_us = clocks_since_start * 0.1 + 0.05;
-        if (t_us > READ_US && names[index] != "done")
-            return idle[index];
+        if (clocks_since_start < 0 || (t_us > READ_US && names[index] != "done"))
+            return names[index] == "tx" ? shutter_tx : idle[index];
         asserted = t_us > begin_us[index] && t_us < end_us[index];
         if (names[index] == "tx" && !read_transfer)
             asserted = 1'b0;
@@ -163,14 +167,33 @@ module sequencer_tb;
         pulse_start(1'b1);
         wait_clocks(75);
 
-        // Random gaps, kinds and stray starts
+        // Shutter while idle, held into a read, and raised inside a read
+        wait_clocks(3);
+        shutter = 1'b1;
+        wait_clocks(3);
+        shutter = 1'b0;
+        wait_clocks(4);
+        shutter = 1'b1;
+        wait_clocks(2);
+        pulse_start(1'b1);
+        wait_clocks(10);
+        shutter = 1'b0;
+        wait_clocks(30);
+        shutter = 1'b1;
+        wait_clocks(40);
+        shutter = 1'b0;
+        wait_clocks(5);
+
+        // Random gaps, kinds, shutters and stray starts
         for (int read = 0; read < 20; read++) begin
             pulse_start($unsigned($random(seed)) % 2);
             repeat (55 + $unsigned($random(seed)) % 20) begin
                 @(negedge clk);
                 start = $unsigned($random(seed)) % 16 == 0;
                 tx_en = $unsigned($random(seed)) % 2;
+                shutter = $unsigned($random(seed)) % 8 == 0;
             end
+            shutter = 1'b0;
             start = 1'b0;
         end
         wait_clocks(80);

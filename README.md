@@ -25,55 +25,60 @@ pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from 
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| conversion gain at the column line (cg bench) | >= 35 uV/e- | 179.7 | 172.7 | 184.3 | schematic |
-| conversion gain of the drawn core alone (cg bench, column_core.toml) | >= 35 uV/e- | 183.2 | 178.4 | 183.6 | extracted |
-| read noise at gain 64, estimate from .noise (noise bench) | <= 3 e- rms | 2.12 | not measured | 2.88 | schematic |
-| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.111 |  |  | schematic |
-| gain-64 error (gain64 bench) | within 3 % | 1.48 | 0.242 | -1.74 | schematic |
-| read time, 0/100/1000 e- at gain 8 (read bench) | <= 20 us | 6.21 | 6.21 | 6.21 | schematic |
-| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 9.938 | 9.893 | 9.845 | schematic |
-| follower terminal pair over the run (read bench) | <= 1.5 V | 1.25 | 1.32 | 1.29 | schematic |
-| column power (read bench) | <= 200 uW at tt | 77.4 |  |  | schematic |
+| conversion gain at the column line (cg bench) | >= 35 uV/e- | 190.1 | 185.4 | 193.1 | extracted core |
+| conversion gain of the drawn core alone (cg bench, column_core.toml) | >= 35 uV/e- | 190.0 | 185.4 | 193.0 | extracted |
+| read noise at gain 64, estimate from .noise (noise bench) | <= 3 e- rms | 1.84 | 1.57 | 2.51 | extracted core |
+| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.069 |  |  | extracted core |
+| gain-64 error (gain64 bench) | within 3 % | -2.23 | -4.16 | -9.29 | extracted core |
+| read time, 0/100/1000 e- at gain 8 (read bench) | <= 20 us | 6.21 | 6.21 | 6.21 | extracted core |
+| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.382 | 10.213 | 10.336 | extracted core |
+| follower terminal pair over the run (read bench) | <= 1.5 V | 1.25 | 1.31 | 1.26 | extracted core |
+| column power (read bench) | <= 200 uW at tt | 77.5 |  |  | extracted core |
 | amplifier phase margin, lowest of six loop states (stability bench) | >= 60 deg | 68.2 | 62.2 | 68.6 | schematic |
-| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 9.94 | 9.892 | 9.847 | schematic |
-| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | -0.12 | 0.019 | -0.55 | schematic |
-| follower pair, bright and saturated pixel (bright bench, own row) | <= 1.5 V | 1.25 | 1.32 | 1.13 | schematic |
+| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 10.273 | 10.140 | 10.208 | extracted core |
+| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | -0.04 | -0.01 | -0.20 | extracted core |
+| follower pair, bright and saturated pixel (bright bench, own row) | <= 1.5 V | 1.25 | 1.32 | 1.13 | extracted core |
 | sequencer self-checking bench and reset test (Icarus) | 0 failures, 0 unknown | 0, 0 | | | RTL |
 
-Every figure is from the whole sign-off run on the tree of this commit (`signoff run
-signoff/column_core.toml` and `signoff run signoff/column.toml`, the second of which ended
-2026-12-21 03:27 UTC; CI runs the same two commands). "schematic" means the schematic of the drawn
-cells with the sense node's extracted wiring (0.26 fF) added; "extracted" means the netlist
-extracted from layout/column_core.py. No figure is from the model yet. The noise bench did not
-run at ss_cold: its transient stops at its first step there, so that row is open
-(signoff/pending gives the figure of the previous sense node, 1.62 e-). Rows marked "own row"
-are the project's own, added to the locked ones.
+Every figure is from the whole sign-off runs of this tree (`signoff run signoff/column_core.toml`,
+and `signoff run signoff/column.toml`, which ended 2026-12-21 08:25 UTC; CI runs the same two
+commands). "extracted" means the netlist extracted from layout/column_core.py; "extracted core"
+means that netlist for the pixel, column source and amplifier, with the other cells (other rows,
+gain array, double sampling, level shifters) from their schematics; "schematic" means the
+schematic of the amplifier and gain array alone. No figure is from the model yet. Rows marked
+"own row" are the project's own, added to the locked ones.
 
-The column's rows are not yet simulated on the extracted core. In the core-alone cg bench the
-extracted netlist moves the dark level by about -115 mV between the samples where the schematic
-moves it by -2 mV. Most of that comes from the kit's post-layout device setting, which drops part
-of each device's overlap and fringe capacitance that the Magic extraction does not put back, and
-the rest from the pixel's sensitivity to it (design note on the extracted core). Everything still
-open, with its best figure and reason, is in signoff/pending; the stretch row (1.5 e- at tt) is
-missed at 2.12 e-.
+Three rows are missed on the extracted core and are open in signoff/pending with their figures:
+gain 64 at ss_cold and ff_hot, and the 1000/100 e- ratio of the read and power-up benches (the
+100 e- read is about 4 % short). The noise bench refers its noise to charge on the sense node,
+while about 16 % of a photo-electron's charge stays on the photodiode node through tx, so per
+photo-electron the read noise is about 1.2 times the figures above (signoff/pending). The stretch
+row (1.5 e- at tt) is missed at 1.84 e-.
+
+The row's photodiode is emptied by its own electronic shutter, a tx pulse while rst is high, before
+every exposure. The bench photodiode's clear is no longer used: on the extracted core a read after
+a clear to the pinning level moved the dark level by about -115 mV, because the photodiode node
+is left well above that level after tx (design note on the extracted core).
 
 ## Read-noise budget at gain 64
 
 The plan's budget next to the noise bench's per-device listing. Every figure is an estimate from
 .noise of the amplification phase, weighted by the double-sampling transfer with Ts = 2.0 us, and
-is on the schematic. Devices are grouped by block; a group is the root-sum-square of its devices.
+is on the extracted core, referred to charge on the sense node. Devices are grouped by block; a
+group is the root-sum-square of its devices.
 
 | source | plan, tt | noise bench, tt | plan, ff_hot | noise bench, ff_hot |
 |---|---|---|---|---|
-| follower (noise charge and gate shot noise) | 1.9 | 2.11 | 2.6 | 2.85 |
-| column source (mirror, reference, switches) | 0.4 | 0.10 | 0.5 | 0.11 |
-| amplifier | 0.5 | 0.23 | 0.6 | 0.25 |
-| select, tx, rst | (in the line above) | 0.06 | (in the line above) | 0.29 |
-| input switch, gain array, double sampling, level shifters | (in the line above) | 0.07 | (in the line above) | 0.07 |
-| total | 2.0 | 2.12 | 2.7 | 2.88 |
+| follower (noise charge and gate shot noise) | 1.9 | 1.82 | 2.6 | 2.48 |
+| column source (mirror, reference, switches) | 0.4 | 0.09 | 0.5 | 0.10 |
+| amplifier | 0.5 | 0.19 | 0.6 | 0.22 |
+| select, tx, rst | (in the line above) | 0.07 | (in the line above) | 0.33 |
+| input switch, gain array, double sampling, level shifters | (in the line above) | 0.04 | (in the line above) | 0.04 |
+| total | 2.0 | 1.84 | 2.7 | 2.51 |
 
-The follower's DC gate current in the same runs: 81 fA at tt and 215 fA at ff_hot. The listing
+The follower's DC gate current in the same runs: 52 fA at tt and 109 fA at ff_hot. The listing
 covers the twelve largest devices; the groups are taken from it, so the smallest devices are left out.
+The extracted devices are grouped by the nets they connect to.
 
 The follower's line holds both its noise charge (vn C_T / q) and the shot noise of its gate
 current, which the kit's model carries in .noise. The follower sweep (make follower-sweep,
@@ -83,7 +88,8 @@ at ff_hot, with the conversion gain down to 133 uV/e-, so the follower stays at 
 
 ![1000 e- read at gain 8, tt](doc/read_1000e_tt.png)
 
-The plot is the 1000 e- read of the same run at tt, drawn by doc/plot_read.tcl. The line rises
+The plot is the 1000 e- read at tt of the earlier run on the schematic core, drawn by
+doc/plot_read.tcl; it has not been redrawn for the extracted core and the shutter. The line rises
 from its 0.5 V clamp with the boost current, the sense node drops by the rst feedthrough when rst
 opens at 1 us, and the line settles with it at 1 uA. While tx is high (4.2 to 4.5 us) the sense
 node is lifted by the transfer gate and the line follows slowly; iso keeps the amplifier at its
@@ -106,8 +112,8 @@ netlist.
 | amplifier | cells/ota.spice | cascoded common source with two-level cascodes, 15 uA branch, NMOS reset switch (a cell of its own) with a half-size dummy |
 | gain array | cells/gain_array.spice | input switch opened by iso, 64 unit MIM caps in, 1 + 63 switched units in feedback, gain 64/(1 + code), deselected banks tied to amp, a 0.5 pF load on amp during reset |
 | double sampling | cells/cds.spice | two 0.22 pF MIM caps, top-plate transmission gates, bottom-plate switches to ground |
-| level shifter | cells/level_shift.spice | cross-coupled, MIM caps that make it power up with its output low, a starved foot on the tx shifter for a 0.1 us fall |
-| sequencer | rtl/sequencer.sv | 7-bit counter and registered window compares from a 10 MHz clock, 65 clocks a read |
+| level shifter | cells/level_shift.spice | cross-coupled, MIM caps that make it power up with its output low, edges of a few ns |
+| sequencer | rtl/sequencer.sv | 7-bit counter and registered window compares from a 10 MHz clock, 65 clocks a read; while idle, tx follows the shutter input (the row's electronic shutter) |
 | drawn core | layout/column_core.py | pixel, column source and amplifier as one cell, matched rows with dummies, every port labelled on metal |
 
 ## Read timing
@@ -121,9 +127,14 @@ Clocks of 100 ns from the start pulse; each pulse is high over the window given.
 | az | idle | 25 | amplifier reset; the column source's mirror gate is held from here on |
 | shr_t, shr_b | 26, idle | 41, 40 | reset sample taken when shr_b falls at 40 |
 | iso | 41 | 47 | input capacitor parted from the line |
-| tx | 42 | 45 | transfer, 0.1 us falling edge |
+| tx | 42 | 45 | transfer |
 | shs_t, shs_b | 42, idle | 61, 60 | signal sample taken when shs_b falls at 60 |
 | done | 62 | next start | held outputs valid |
+
+Between reads, with rst high, tx follows the sequencer's shutter input, one clock late. A shutter
+pulse empties the photodiode into the reset sense node and starts the exposure. A shutter raised
+during a read is ignored. The benches pulse it for 0.3 us, 1.5 us before each start (one clock after
+the previous read has ended).
 
 ## Ports of the column
 
@@ -161,8 +172,10 @@ The tests, which CI runs (measurement tests, the sequencer's bench and reset tes
 
     make test
 
-Records kept outside CI: `make follower-sweep` (doc/follower_sweep.md) and `make cosim-variants`
-(doc/cosim_variants.md, the co-simulated benches at other gain codes and charges).
+Records kept outside CI: `make follower-sweep` (doc/follower_sweep.md), `make cosim-variants`
+(doc/cosim_variants.md, the co-simulated benches at other gain codes and charges) and
+`make crossings` (doc/crossings.md, the shortest bench of each block at the crossings of the
+specification's ranges).
 
 ## Layout of the tree
 

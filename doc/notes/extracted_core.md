@@ -1,28 +1,65 @@
-# Extracted core: the dark pedestal grows to about -115 mV (open)
+# Extracted core: the photodiode side of tx, and the shutter through the pixel
 
-The drawn core passes DRC and LVS (signoff/column_core.toml), and its extracted conversion gain is
-178 to 184 uV/e- against 208 uV/e- at tt for the schematic without wire loads. In the same
-core-alone cg bench the extracted core's dark read moves the line by -114 to -119 mV between the
-samples at the three corners, where the schematic moves it by about -2 mV (signoff sim
-signoff/column_core.toml cg, with and without --schematic, tt). A pedestal that size rails the
-amplifier at gain 64, so signoff/column.toml still simulates the schematic.
+The drawn core passes DRC and LVS (signoff/column_core.toml). With the third revision's operation
+(tx driven to VDDA with a 0.1 us fall, the bench photodiode cleared to its pinning level by a bench
+switch before each exposure) the extracted core's dark read moved the line by -114 to -119 mV
+between the samples in the core-alone cg bench, where the schematic moved it by about -2 mV. A
+pedestal that size rails the amplifier at gain 64.
 
-Most of the difference is the kit's pre_layout switch, not the wiring. The extracted netlist sets
-pre_layout=0 on every device, and the kit's models then shorten each device's overlap length
-(by 10 nm of 64 nm on sg13_hv_nmos, 9 nm of 29 nm on sg13_lv_pmos) and drop its outer fringe
-capacitance, which the kit's own extraction would add back as wiring. Magic's capacitance-only
-extraction does not. Runs of the same bench with hand-edited copies of the extracted netlist
-(outside the tree, tt): every wiring capacitor removed, -82 mV; pre_layout=0 removed from every
-device, wiring kept, -52 mV; the pixel's four devices without pre_layout=0 and no wiring, -1.8 mV,
-which is the schematic's figure.
+## Cause
 
-The sensitivity itself is the pixel's. While tx is high its channel potential (gate minus
-threshold, about 1.6 V at tt) sits above the sense node's reset level (0.68 V), so the sense node
-empties into the channel and is pulled up to about 1.63 V, and after tx falls it settles where
-the channel's charge split leaves it, only weakly tied to where it started. A transfer gate driven
-to vrst instead of vdda keeps its channel between the photodiode's pinning level and the sense
-node. In the same benches it gave schematic pedestals of -1.1, +0.1 and -27 mV at tt, ss_cold and
-ff_hot, but the extracted core still gave -67, -26 and -114 mV, and 21 % of the charge stayed in
-the photodiode at ss_cold (transfer_error_pct), so it was not kept.
-The next step is a transfer-gate high level, or a sense-node reset level, that orders the
-potentials at every corner.
+Waveforms of the extracted cg bench at tt show it. While tx is high its channel sits near 2.4 V, so
+the transfer gate is in triode and the photodiode node follows the sense node up to about 1.5 V.
+When tx falls the node is cut off near 0.44 V, well above the bench photodiode's pinning level
+(0.15 V). Every charge on that node between the pinning level and 0.44 V has then gone to the sense
+node: the drawn tx source junction (as 0.10 um2, ps 1.28 um, about 0.19 fF), the gate overlap and
+the wiring on pd. The bench clear put the node back to the pinning level before the next exposure,
+so every read moved that charge again.
+
+In the schematic the same charge moves, but the devices carry pre_layout=1, whose larger overlap
+pushes the node back below the pinning level as tx falls, and the two terms happened to cancel.
+Signoff's extraction writes pre_layout=0 on every device, and Magic adds no fringe capacitance
+back. Removing only the tx source junction from a copy of the extracted netlist still gave -121 mV,
+so the junction alone is not the cause.
+
+## Fix
+
+The row is now emptied by its own electronic shutter: while the sequencer is idle (rst high), tx
+follows the new input shutter, and the benches pulse it for 0.3 us, 1.5 us before each read. The
+photodiode node is then left by the shutter in the same state in which the read's transfer leaves
+it, so in the dark no charge moves between the node and the sense node. The bench clear is held
+low in every column bench, and the first read no longer depends on where the photodiode started.
+
+With the shutter, tx falls in a few ns again (the level shifter's normal foot). A slow fall left
+more of the channel's charge on the photodiode side and raised the pedestal.
+
+| extracted core-alone cg bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| bench clear, tx fall 0.1 us (third revision) | -114 mV | -114 mV | -119 mV |
+| shutter through tx, fall 0.1 us | +16.1 mV | +12.6 mV | +17.9 mV |
+| shutter through tx, fall 2 ns | +7.2 mV | +5.4 mV | +6.9 mV |
+
+The last row is the core-alone cg bench of signoff/column_core.toml on this tree; the other two are
+copies of its extracted deck with the sources changed (dark step at the line between the samples).
+The conversion gain through tx is 190, 185 and 193 uV/e- in the last row.
+
+## What is left
+
+The transfer is not complete. The photodiode node is cut off at a level that follows the sense node,
+so after a bright read it ends lower than after a dark one, and about 16 % of the charge stays on it
+until the next shutter empties it (transfer_error_pct of the cg bench, -16.4 % at tt against charge
+put straight on the sense node). The loss is linear, so the read ratio holds, and the shutter keeps
+it out of the next read. The noise bench refers its noise to charge on the sense node, so its
+figure is about 1.2 times too low per photo-electron (signoff/pending).
+
+## Tried and dropped
+
+- tx high at 1.1 V from a reference (a tx driver on its own supply), so that the channel lies between
+  the pinning level and the sense node and the photodiode node stops at the channel potential. The
+  pedestal fell to -4 to -7 mV, but an empty photodiode node then sits at the barrier, and small
+  charges flow over it in subthreshold: 50 e- read as 2 to 15 e- in 0.3 us, a dead zone of about
+  50 e-. The plan's review found the same with 100 e- (1000 e- against 100 e- in a ratio of 17 to 28).
+- vrst 1.3 V with vsfd 0.7 V, tried with the reference above: the line sat near VDDA during reset at
+  ss_cold, and the select device could no longer pass it. Both stay at 1.1 V and 0.5 V.
+- A coupling capacitor from tx to pd: the pedestal moves by about 1 mV per aF, so no value holds at
+  every corner.

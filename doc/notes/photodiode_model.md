@@ -29,5 +29,12 @@ the jump. The clear pulls the store to its pinning level, where the soft knee st
 cpd knee ln 2, about 86 e-. At ff_hot these leak through the off transfer gate between the
 samples and set most of the dark pedestal (-15 mV at the line). A clear to 60 mV above the pinning
 level empties the store, and then the dark pedestal at ff_hot is +13 mV at the line, which rails
-the amplifier at gain 64 (gain64 bench at ff_hot on a copy of the tree, -39 %). The clear stays at
-the pinning level until the transfer gate's charge is cancelled in the pixel (signoff/pending).
+the amplifier at gain 64 (gain64 bench at ff_hot on a copy of the tree, -39 %).
+
+## The row's shutter replaces the bench clear
+
+The column benches now hold clr low and empty the photodiode through the pixel itself: a shutter
+pulse on tx while rst is high, 1.5 us before each read (design note on the extracted core). The
+diode then starts every exposure in the state a transfer leaves it in, with the soft knee emptied
+through tx, so the 86 e- left by the clear no longer set the dark pedestal. The clear stays in the
+model for benches of the photodiode alone.

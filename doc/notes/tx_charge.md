@@ -8,11 +8,15 @@ of the channel's electrons goes into the photodiode instead of the sense node. A
 about 0.1 us lets the channel drain to the sense node, the higher of its two ends. In the cg bench
 a 100 ns fall gave +5.1, -3.8 and -17 mV, all inside the gain-64 range.
 
-The tx level shifter gets that edge from a starved foot under its output pull-down: an
-sg13_hv_nmos at W 0.3 um, L 7 um with its gate on vddl, which gives 56 ns, 81 ns and 156 ns at
-ff_hot, tt and ss_cold into the row line. The other shifters keep a wide foot. A first version
-used an sg13_lv_nmos foot, which stopped the noise bench's transient with "timestep too small"
-at the photodiode's clear edge; the thick-oxide foot does not.
+The tx level shifter got that edge from a starved foot under its output pull-down: an
+sg13_hv_nmos at W 0.3 um, L 7 um with its gate on vddl, which gave 56 ns, 81 ns and 156 ns at
+ff_hot, tt and ss_cold into the row line. A first version used an sg13_lv_nmos foot, which
+stopped the noise bench's transient with "timestep too small" at the photodiode's clear edge.
+
+The starved foot is gone again. On the extracted core, with the photodiode emptied by the row's
+shutter through tx instead of the bench clear, a fast fall gives +7.2, +5.4 and +6.9 mV at tt,
+ss_cold and ff_hot and the 0.1 us fall +16, +13 and +18 mV (design note on the extracted core).
+The tx shifter now has the same wide foot as the others.
 
 **Signal loss.** At W 0.3 um and L 0.45 um the transfer gate read 1000 e- 5.6 % lower than 100 e-
 at ff_hot, while the same charges put straight on the sense node after tx differed by 1.2 %
