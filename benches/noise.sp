@@ -13,7 +13,7 @@ Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.5
 Isf ib_sf 0 1u
-Iota ib_ota 0 1.5u
+Iota ib_ota 0 2u
 Icas ib_cas 0 1u
 
 * read sequence through 1 kOhm, 2 ns edges

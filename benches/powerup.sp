@@ -14,7 +14,7 @@ Vddl vddl 0 PWL(0 0 4u 0 4.5u {vddl})
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.5
 Isf ib_sf 0 1u
-Iota ib_ota 0 1.5u
+Iota ib_ota 0 2u
 Icas ib_cas 0 1u
 
 * 10 MHz clock once VDDL is up, reset, and four start pulses on rising edges at t0 to t3

@@ -20,7 +20,7 @@ Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.5
 Isf ib_sf 0 1u
-Iota ib_ota 0 1.5u
+Iota ib_ota 0 2u
 Icas ib_cas 0 1u
 
 * 10 MHz clock, reset and three start pulses on rising edges at t0, t1, t2

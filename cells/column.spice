@@ -8,6 +8,14 @@ XROWS col vrst vsfd vdda vss pixel_rows
 XGAIN col sum amp az_h iso_h iso_b g0_h g1_h g2_h g3_h g4_h g5_h g0_b g1_b g2_b g3_b g4_b g5_b vdda vss gain_array
 XCDS amp outs outr shr_t_h shr_t_b shr_b_h shr_b_b shs_t_h shs_t_b shs_b_h shs_b_b vdda vss cds
 
+* line keeper
+* With the column source on and no row selected the line would rise to VDDA, and the next select
+* would put about 2.2 V on the follower's source. This dummy row is selected whenever the column's
+* row is not, and its follower's gate sits on vrst, so it holds the line where a selected row in
+* reset would. Its select is open during every read.
+XKEEPSELECT col sel_b keeper vss sg13_hv_nmos w=1u l=0.6u $ the pixel's select at the rated length, as its gate sits at VDDA whenever the row is idle
+XKEEPER vsfd vrst keeper keeper sg13_lv_pmos w=0.3u l=0.13u $ same as the pixel follower, so the line rests at the follower's idle level at every corner
+
 * sequencer pulses to vdda
 XLRST rst rst_h rst_b vddl vdda vss level_shift
 XLTX tx tx_h tx_b vddl vdda vss level_shift

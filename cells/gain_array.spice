@@ -77,6 +77,12 @@ XCin62 sum line_in cap_cmim w=2u l=2u
 XCin63 sum line_in cap_cmim w=2u l=2u
 XCin64 sum line_in cap_cmim w=2u l=2u
 
+* input plate load
+* While iso is open the plate floats, and without this load the feedback factor at gain 1 rises
+* near 1, where the amplifier's phase margin was lowest. It also takes up part of the input
+* switch's charge when the gate opens.
+XCx line_in vss cap_cmim w=25u l=25u  $ about 0.95 pF, over twice the input capacitor
+
 * fixed feedback unit
 XCfix sum amp cap_cmim w=2u l=2u  $ unit, gain 64 at code 0
 

@@ -461,3 +461,56 @@ dropped after the whole run: it made the gain-64 error worse at tt (-5.0 % again
      - minor
      - The windows and the edge went back together.
      - read bench (cds_error_mv printed).
+
+Review of the fifth revision
+----------------------------
+
+The fifth revision mends gain 64 on the extracted core and the line that rises to VDDA with no
+row selected: the amplifier's bias goes from 1.5 uA to 2 uA, a 0.95 pF MIM capacitor loads the
+gain array's input plate, the drawn amplifier's input row is reordered so that its output and
+summing buses no longer meet over the input device, and a keeper row holds the line whenever no
+row is selected (design notes on gain 64 on the extracted core and on the line at VDDA). A
+reviewer with only the specification and these changes ran the stability, gain64, read, noise
+and line_high benches on the changed tree and decks of its own for the keeper (its DC hold, the
+kick when its select opens, a VDDA ramp with VDDL absent) and for the amplifier's open-loop gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - The keeper cannot hold the line at ss with a low VDDA. rst is high while idle, so once
+       col_en is on the column source's boost runs as well, and the keeper must sink 6.5 uA. Its
+       select reaches its threshold with the keeper node at 1.83 V, and the line is at 2.77 V at
+       ss_cold (2.28 V at 3.1 V, 1.92 V at 3.2 V) when the row is selected. The follower stays
+       within its rating (1.33 to 1.38 V) only because the row's own select limits its source,
+       and the first dark read after such an idle has its reset level 9.4 mV off.
+     - medium
+     - Not fixed. Enabling the boost from the row select instead of col_en would leave the keeper
+       1 uA to sink (it then holds 1.71 V at ss_cold), and a sequencer read would not change. It
+       needs sel_b as a port of the drawn core.
+     - line_high bench at ss_cold (line_select printed); listed in signoff/pending
+       (line_keeper_low_vdda).
+   * - The keeper's node is pulled 0.17 to 0.27 V below ground when its select opens at the start
+       of every read. Its drain junction is then forward biased by about 0.7 V and vsfd puts 1,000
+       to 4,250 electrons into the node each read. The keeper's own pairs (1.27 to 1.37 V) were
+       printed and not judged.
+     - minor
+     - The keeper's pairs are now held to 1.5 V by the row line_high_keeper_rating. The kick is
+       not fixed. A MIM capacitor of a few tens of fF on the keeper node would hold it above
+       ground.
+     - line_high bench (keeper_stress_v); listed in signoff/pending (line_keeper_kick).
+
+The reviewer found the other changes sound in the cases it ran. The lowest phase margin of the six
+loop states is 69.5 deg at ss_cold and 66.3 deg at ss with best-case passives. The amplifier's
+open-loop gain at the reset level is 89.9, 94.2 and 79.1 dB at tt, ss_cold and ff_hot, and it keeps
+at least 66.6 dB from 0.49 to 2.92 V of output at tt and 0.43 to 2.63 V at ss_cold. The gain-64
+error on the extracted core is -2.67 % at ff with worst-case passives, the closest to its limit.
+The extracted coupling from amp to sum is 0.074 fF, and az_b to sum rose from 0.14 to 0.29 fF,
+which moves the reset level at gain 64 by about 80 mV before both samples. Read noise at ff_hot is
+2.48 e-. With VDDA ramped and VDDL absent the keeper's largest pair is 0.95 V. The reviewer did not
+run the read bench at ss_cold or ff_hot, the powerup, bright, cg or offset benches, or noise at tt
+and ss_cold on the changed tree, and did not simulate either proposed fix.

@@ -360,15 +360,18 @@ def draw_amplifier(layout):
         dummy("nmosHV", "10u", "2.5u", "vss", "right"),
     ], ["vss", "stack_n", "mid_n", "casc_n", "bias_n", "sink_n", "casc_p"], "bottom", start)
 
-    # input, upper NMOS cascode, triode bias pair and reset switch
+    # input, upper NMOS cascode, reset switch and triode bias pair
+    # amp and sum meet only at the reset switch, so XM2b and the switch sit on the channel side of
+    # XM1 and the amp bus never crosses XM1's gate. Coupling from amp to sum adds straight to the
+    # 6.3 fF feedback unit, so every 0.1 fF of it costs 1.6 % of gain 64.
     input_row = Row(canvas, "input", [
-        Mos("XM1", "nmosHV", "20u", "1.8u", 2, "vss", "stack_n", "sum"),
         Mos("XM2b", "nmosHV", "20u", "1u", 2, "mid_n", "amp", "casc_p"),
-        Mos("XM7", "nmosHV", "0.3u", "2u", 1, "vss", "bias_n", "casc_n"),
-        Mos("XM8", "nmosHV", "0.3u", "2u", 1, "vss", "sink_n", "casc_n"),
         Mos("XMaz", "nmosHV", "0.6u", "0.6u", 1, "sum", "amp", "az"),
         Mos("XMdummy", "nmosHV", "0.3u", "0.6u", 1, "sum", "sum", "az_b"),
-    ], ["vss", "stack_n", "mid_n", "amp", "bias_n", "sink_n", "sum"], "top", start)
+        Mos("XM1", "nmosHV", "20u", "1.8u", 2, "vss", "stack_n", "sum"),
+        Mos("XM7", "nmosHV", "0.3u", "2u", 1, "vss", "bias_n", "casc_n"),
+        Mos("XM8", "nmosHV", "0.3u", "2u", 1, "vss", "sink_n", "casc_n"),
+    ], ["amp", "mid_n", "vss", "stack_n", "bias_n", "sink_n", "sum"], "top", start)
 
     # rows, top to bottom, n-well and substrate rings between them
     rows = [load, cascode_p, cascode_n, input_row]
@@ -393,7 +396,11 @@ def draw_amplifier(layout):
     canvas.box("thick_oxide", ring_left - 1.0, substrate_bottom - 1.0, right + TAP + 1.0, well_top + 1.0)
 
     for row in rows:
-        row.finish(channel)
+        # the sum bus reaches on to XM1's gate riser
+        if row is input_row:
+            row.finish(channel, {"sum": [row.centre_of("XM1")]})
+        else:
+            row.finish(channel)
 
     # supplies onto the rings where their buses cross the left side
     for row, net in ((load, "vdda"), (cascode_p, "vdda"), (cascode_n, "vss"), (input_row, "vss")):

@@ -41,26 +41,19 @@ set blocks [list \
          "whole column with level shifters, CDS and the co-simulated sequencer"] \
     [list powerup   column powerup   {vddl_low} \
          "whole column, first reads after a VDDA ramp with VDDL absent"] \
-    [list line_high core   line_high [concat tt $all_crossings] \
-         "core, column line started at VDDA before the first read"] \
+    [list line_high column line_high [concat tt $all_crossings] \
+         "whole column, column source on with no row selected before the first read"] \
 ]
 
 # Own benches of a generated configuration
-set own_benches {
-    core {
-        [[bench]]
-        name = "line_high"
-        deck = "benches/crossings/line_high.sp"
-    }
-}
+set own_benches {}
 
 # Rows copied onto an own bench's figure: configuration, source configuration, row, new row, figure
-set stand_ins {
-    {core column follower_rating line_high_follower_rating line_high.sf_stress_v}
-}
+set stand_ins {}
 
-# These take minutes, the rest seconds, so they start first and the three slots end together
-set slow_benches {powerup gain64}
+# The column's benches take minutes and the rest seconds, so these start first and the three
+# slots end together
+set slow_benches {powerup gain64 line_high}
 
 # Tools and files
 
@@ -465,15 +458,14 @@ The cg and stability benches have no VDDL supply, so at vddl_low they run at tt 
 3.63 V. The gain64 bench is not run at vddl_low, where the powerup bench stands for the whole
 column. The powerup bench is the longest of the column's benches and is run at vddl_low alone.
 
-The line_high bench (benches/crossings/line_high.sp) contains the extracted core, the bench
-photodiode and a 2.5 pF MIM capacitor for the rest of the line, with the supplies, biases and
-read timing of the core-alone cg bench. The first read starts at time 0 with the row selected,
-the column source on and the line at VDDA. Because the idle clamp would pull the line to vsfd
-within a microsecond, the line is held at VDDA through the operating point and let go at time 0.
-A second dark read follows 8 us later, and the transfer gate stays off. The follower figure
-(sf_stress_v, the largest voltage across any pair of the follower's terminals over the run) is
-held to a copy of the follower_rating row, named line_high_follower_rating. The other figures
-compare the first read with the second and are not judged.
+The line_high bench (benches/line_high.sp) runs the whole column with its line keeper,
+driven by sources at VDDL level in the sequencer's read windows instead of the co-simulated
+sequencer. The column source is turned on 8 us before the row is selected, so the line first
+rises as far as it can with no row selected. The first dark read follows, and a normal dark read
+8 us later, with the transfer gate off throughout. The follower figure (sf_stress_v, the largest
+voltage across any pair of the follower's terminals over the run) is held to the project's row
+line_high_follower_rating. The keeper's own figure (keeper_stress_v) and the figures that compare
+the first read with the second are not judged.
 
 The read, bright, noise and offset benches and the sequencer's own tests are not run at any
 crossing.

@@ -19,6 +19,7 @@ pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from 
   vrst ---rst----+                                 |         |  (64 Cu) |  az     |  (2 x 0.22 pF)
                    other 1023 rows ----------------+         |          +-- Cf ---+
                    column source, idle clamp ------+         |      (1 to 64 Cu, g[5:0])
+                   line keeper (no row selected) --+         +-- 0.95 pF
 ```
 
 ## Results
@@ -108,13 +109,14 @@ netlist.
 |---|---|---|
 | pixel | cells/pixel.spice | sg13_lv PMOS follower 0.3/0.13 um in its own n-well with its drain on vsfd, sg13_hv tx 0.3/0.6 um and rst 0.3/0.45 um, floating diffusion of 0.25 um2, NMOS select 1/0.45 um |
 | other rows | cells/pixel_rows.spice | 1023 off select devices and followers, 1.2 pF of line |
+| line keeper | cells/column.spice | a dummy row selected whenever the column's row is not, follower gate on vrst, so the line never rises to VDDA |
 | column source | cells/csrc.spice | cascoded PMOS mirror, 1 uA from ib_sf = 1 uA, a 5.5 uA boost while rst is high, mirror gate held on a MIM capacitor while az is low, steered into vsfd while disabled, line clamped to vsfd |
-| amplifier | cells/ota.spice | cascoded common source with two-level cascodes, 15 uA branch, NMOS reset switch (a cell of its own) with a half-size dummy |
-| gain array | cells/gain_array.spice | input switch opened by iso, 64 unit MIM caps in, 1 + 63 switched units in feedback, gain 64/(1 + code), deselected banks tied to amp, a 0.5 pF load on amp during reset |
+| amplifier | cells/ota.spice | cascoded common source with two-level cascodes, 20 uA branch from ib_ota = 2 uA, NMOS reset switch (a cell of its own) with a half-size dummy |
+| gain array | cells/gain_array.spice | input switch opened by iso, a 0.95 pF MIM load on the input plate, 64 unit MIM caps in, 1 + 63 switched units in feedback, gain 64/(1 + code), deselected banks tied to amp, a 0.5 pF load on amp during reset |
 | double sampling | cells/cds.spice | two 0.22 pF MIM caps, top-plate transmission gates, bottom-plate switches to ground |
 | level shifter | cells/level_shift.spice | cross-coupled, MIM caps that make it power up with its output low, edges of a few ns |
 | sequencer | rtl/sequencer.sv | 7-bit counter and registered window compares from a 10 MHz clock, 65 clocks a read; while idle, tx follows the shutter input (the row's electronic shutter) |
-| drawn core | layout/column_core.py | pixel, column source and amplifier as one cell, matched rows with dummies, every port labelled on metal |
+| drawn core | layout/column_core.py | pixel, column source and amplifier as one cell, matched rows with dummies, the amplifier's output and summing buses at the two ends of its input row, every port labelled on metal |
 
 ## Read timing
 
@@ -144,7 +146,7 @@ the previous read has ended).
 | vddl | supply | 1.2 V | level-shifter input side |
 | pd | inout | | photodiode node, driven by the bench charge model |
 | vrst, vsfd | input | 1.1 V, 0.5 V | reset drain and follower drain references |
-| ib_sf, ib_cas, ib_ota | input | 1, 1, 1.5 uA | bias currents drawn out of the pins by the bench |
+| ib_sf, ib_cas, ib_ota | input | 1, 1, 2 uA | bias currents drawn out of the pins by the bench |
 | rst, tx, iso, sel, col_en, az, shr_b, shr_t, shs_b, shs_t | input | vddl logic | sequencer pulses |
 | g0 to g5 | input | vddl logic, static | feedback code, gain 64/(1 + code) |
 | outs, outr | output | 0 to vdda | held signal and reset samples, the result is outs minus outr |

@@ -48,9 +48,30 @@ The conversion gain through tx is 190, 185 and 193 uV/e- in the last row.
 The transfer is not complete. The photodiode node is cut off at a level that follows the sense node,
 so after a bright read it ends lower than after a dark one, and about 16 % of the charge stays on it
 until the next shutter empties it (transfer_error_pct of the cg bench, -16.4 % at tt against charge
-put straight on the sense node). The loss is linear, so the read ratio holds, and the shutter keeps
-it out of the next read. The noise bench refers its noise to charge on the sense node, so its
-figure is about 1.2 times too low per photo-electron (signoff/pending).
+put straight on the sense node). The loss is close to linear, and the shutter keeps it out of the
+next read. The noise bench refers its noise to charge on the sense node, so its figure is about
+1.2 times too low per photo-electron (signoff/pending).
+
+The read ratio is not met. In the column's read bench at tt the 100 e- read is about 4 % short of a
+tenth of the 1000 e- read (ratio 10.41). The shortfall is already there while tx is high, when the
+sense node and the photodiode node are one node lifted to about 1.5 V: 100 e- move it by 9.16 mV
+and 1000 e- by 94.7 mV (ratio 10.34). The follower is off then, with its gate 0.05 to 0.14 V above
+its source and n-well, where its gate capacitance changes fastest with voltage. The core-alone cg
+bench, with four reads (dark, 100 e-, 1000 e-, dark) and the last one as the dark reference, gives
+a smaller error.
+
+| core-alone reads, tx fall | tt | ff_hot |
+|---|---|---|
+| 2 ns | 10.15 | 10.09 |
+| 50 ns | 10.08 | 10.01 |
+| 200 ns | 9.99 | 10.08 |
+| 500 ns | 10.04 | 10.02 |
+
+A slower fall also moves the pedestal at the line from +5 mV to between -12 and -24 mV, which
+would take the amplifier to its low limit at gain 64, so the fall stays fast. The first dark read
+of that bench, which starts with the line at the idle clamp, is 2.1 to 2.3 mV above the last. The
+column's reads all start from the sequencer's idle state, and its power-up bench shows the first
+and a later dark read agree within 0.2 mV.
 
 ## Tried and dropped
 

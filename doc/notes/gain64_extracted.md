@@ -1,23 +1,53 @@
-# Gain 64 on the extracted core (open)
+# Gain 64 on the extracted core
 
-With the core simulated from its extraction, the gain64 bench misses its 3 % at ss_cold and ff_hot
-(figures in signoff/pending). On the schematic core with the third revision's operation it read
-+1.48, +0.24 and -1.74 %. The bench takes the closed-loop gain as the change of the held output
-over the change of the line at the two bottom-plate edges, between a dark read and a 50 e- read.
+With the core simulated from its extraction, the gain64 bench read -2.23, -4.16 and -9.29 % at tt,
+ss_cold and ff_hot against the 3 % row. On the schematic core it had been within 2 %. The bench
+takes the closed-loop gain as the change of the held output over the change of the line at the two
+bottom-plate edges, between a dark read and a 50 e- read.
 
-What was measured:
+## Cause
 
-- The loop gain at gain 64 is 36.5 dB at ff_hot at the bench's operating point (stability bench,
-  amplifying state, schematic amplifier), which alone costs about 1.5 %.
-- A faster amplifier (ib_ota 3 uA instead of 1.5 uA) moved ff_hot from -9.3 to -2.8 %, but the
-  lowest phase margin at ss_cold fell to 54 deg against the 60 deg row.
-- Longer sample windows (Ts 3.0 us instead of 2.0 us, the reset sample moved 1 us earlier) moved
-  ff_hot from -9.3 to -6.5 % but tt from -2.2 to -5.0 %. An error that grows with the time after
-  the transfer points at a drift rather than at settling.
-- At ff_hot the sense node keeps falling by 2 to 3 mV/us for microseconds after tx falls, and the
-  line and the amplifier follow it. The photodiode node is left below the sense node by the fast
-  tx fall, and the off transfer gate's subthreshold current at 105 C carries its charge over.
+Two faults added up.
 
-Not yet done: a bench that separates the drift of the dark and the 50 e- reads from the
-amplifier's own error, and a run of the amplifier alone in the gain-64 loop at the output levels
-the bench reaches (about 1.4 V dark and 1.9 V for 50 e- at ff_hot).
+- The drawn amplifier coupled its output to its summing node through 0.31 fF of wiring (Cw3 in the
+  extraction). That capacitance sits in parallel with the 6.3 fF feedback unit, so gain 64 lost
+  4.7 % at every corner. The amp bus of the input row ran across the gate of XM1, which is the
+  summing node, on its way from the channel to XM2b and the reset switch.
+- At ff_hot the amplifier was too slow for the interval. At 1.5 uA its loop at gain 64 crossed unity
+  at 0.55 MHz, and its loop gain at the reset level was 36.5 dB. When the input switch closed, the
+  line was still about 35 mV above its settled level after the transfer pulse, so the output fell to
+  its low limit and had not come back by the signal sample.
+
+## Fix
+
+- The input row now holds XM2b and the reset switch on the channel side of XM1, with the amp and
+  sum buses at the two ends of the row. The coupling fell to 0.074 fF.
+- The amplifier runs at 2 uA (20 uA in the output branch), which lifts the loop's unity-gain
+  frequency at gain 64 to 0.66 MHz at ff_hot and 1.19 MHz at ss_cold.
+- A 0.95 pF MIM capacitor loads the input plate of the gain array. While iso is open the plate
+  floats, and the feedback factor at gain 1 then rose near 1, where the phase margin was lowest
+  (62 deg at ss_cold, 59 deg at ss with best-case passives). With the load the lowest margins are
+  69.6 deg at ss_cold and 66.3 deg at that crossing, at 2 uA.
+
+| gain64 bench, extracted core | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1.5 uA, first layout | -2.23 % | -4.16 % | -9.29 % |
+| 1.5 uA, plate load | -2.09 % | -4.55 % | -9.62 % |
+| 2 uA, plate load | -3.17 % | -3.92 % | -2.71 % |
+| 3 uA, plate load | -4.01 % | -3.53 % | -1.76 % |
+| 2 uA, plate load, new input row | +1.22 % | -0.75 % | -0.37 % |
+
+The last row is `signoff sim signoff/column.toml gain64` at each corner on this tree. The others
+are the same bench on copies of the tree with the bias and cells changed.
+
+## Tried and dropped
+
+- A 3 uA bias without the plate load: -2.8 % at ff_hot, but 54 deg of phase margin at ss_cold.
+- Longer sample windows (Ts 3.0 us): -6.5 % at ff_hot, -5.0 % at tt.
+- The input switch closed later (4.9 and 5.1 us after the start instead of 4.7 us): -10.6 % and
+  -13.3 % at ff_hot. The line settles better, but the amplifier has less time before the sample.
+- The column source steered to vsfd during the transfer pulse, so that the line holds its level:
+  on the schematic core at ff_hot the sense node then came back 6.7 mV higher and the dark read
+  railed the amplifier (-36 %).
+- More current also lowers the loop gain at the reset level (31 dB at ff_hot at 3 uA) and made tt
+  worse, which is why the bias stops at 2 uA.

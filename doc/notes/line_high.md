@@ -1,0 +1,52 @@
+# Line at VDDA before a row is selected
+
+With the column source on and no row selected, nothing pulls the column line down, so it rises to
+VDDA. When a row is then selected, the NMOS select passes the line up to about VDDA minus its
+threshold onto the follower's source and n-well, while the drain sits on vsfd (0.5 V). The crossing
+bench of the core alone, which started the first read with the line held at VDDA, put 1.676 V
+across the follower's source and drain at ss and -40 C with VDDA at 3.63 V, 1.659 V at tt and
+1.619 V at ff and 105 C, against the 1.5 V rating. In normal reads the pair stays near 1.25 V.
+
+In normal operation the sequencer raises sel and col_en together, but a column source left on, a
+level shifter that wakes up in the wrong state while VDDL is absent, or a row decoder that selects
+no row can leave the line there.
+
+## Fix
+
+A dummy row in the column (cells/column.spice) keeps the line. Its select is on sel_b, so it is
+closed whenever the column's row is not selected, and its follower is a copy of the pixel's with
+the gate on vrst. With no row selected the line then rests where a selected row in reset would
+hold it. During every read the keeper's select is open and its follower is off.
+
+The line_high bench (benches/line_high.sp) runs the whole column with the column source on for
+8 us before the row is selected, then two dark reads. The row line_high_follower_rating holds its
+follower figure to 1.5 V at every corner.
+
+| line_high bench | tt | ss_cold | ff_hot | ss, -40 C, VDDA 3.63 V |
+|---|---|---|---|---|
+| without the keeper | 1.494 V | 1.330 V | 1.618 V | 1.676 V |
+| with the keeper | 1.262 V | 1.327 V | 1.150 V | 1.351 V |
+
+These are runs of the bench on copies of the column with and without the two keeper devices, on
+the tree before the amplifier's bias moved to 2 uA. The follower figure did not move with the bias
+(tt 1.2617 V and ss at 3.63 V without the keeper 1.6755 V on both trees).
+
+At ss_cold (VDDA 2.97 V) the line still climbs to 2.77 V before the select, which is safe only
+because VDDA is that low. While rst is high at idle the column source's boost runs as well, and
+the keeper would have to sink 6.5 uA, which its select cannot pass at that gate drive. Enabling
+the boost from the row select would leave it 1 uA. The keeper's own node is pulled about 0.2 V
+below ground when sel_b falls, and its largest pair is 1.37 V (row line_high_keeper_rating). Both
+are open in signoff/pending.
+
+## Tried and dropped
+
+- A longer select device. The pair falls from 1.676 V at L 0.45 um to 1.454 V at 1.6 um, but at
+  ss_cold and 2.97 V the select then cannot pass the reset boost, and the sense node lands 46 mV
+  high.
+- A wider follower. At W 1 um the pair is still 1.510 V at ss and -40 C, for three times the gate
+  area and its gate current.
+- A select level below VDDA. The pair falls by about 0.5 V for each volt taken off the select's
+  high level, but at 2.97 V the select needs the whole of VDDA, so this would need a rail of about
+  min(VDDA, 3.1 V) that the column does not have.
+- A resistive load or clamp on the line does not help when the line is already at VDDA at the
+  select, which is what the core-alone bench forced.
