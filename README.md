@@ -26,35 +26,36 @@ pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from 
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| conversion gain at the column line (cg bench) | >= 35 uV/e- | 190.1 | 185.4 | 193.1 | extracted core |
-| conversion gain of the drawn core alone (cg bench, column_core.toml) | >= 35 uV/e- | 190.0 | 185.4 | 193.0 | extracted |
-| read noise at gain 64, estimate from .noise (noise bench) | <= 3 e- rms | 1.84 | 1.57 | 2.51 | extracted core |
-| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.069 |  |  | extracted core |
-| gain-64 error (gain64 bench) | within 3 % | -2.23 | -4.16 | -9.29 | extracted core |
+| conversion gain at the column line (cg bench) | >= 35 uV/e- | 189.7 | 184.6 | 192.8 | extracted core |
+| conversion gain of the drawn core alone (cg bench, column_core.toml) | >= 35 uV/e- | 190.1 | 185.3 | 192.9 | extracted |
+| read noise at gain 64, estimate from .noise (noise bench) | <= 3 e- rms | 1.81 | 1.54 | 2.48 | extracted core |
+| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.119 |  |  | extracted core |
+| gain-64 error (gain64 bench) | within 3 % | +1.22 | -0.75 | -0.37 | extracted core |
 | read time, 0/100/1000 e- at gain 8 (read bench) | <= 20 us | 6.21 | 6.21 | 6.21 | extracted core |
-| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.382 | 10.213 | 10.336 | extracted core |
+| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.410 | 10.266 | 10.360 | extracted core |
 | follower terminal pair over the run (read bench) | <= 1.5 V | 1.25 | 1.31 | 1.26 | extracted core |
-| column power (read bench) | <= 200 uW at tt | 77.5 |  |  | extracted core |
-| amplifier phase margin, lowest of six loop states (stability bench) | >= 60 deg | 68.2 | 62.2 | 68.6 | schematic |
-| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 10.273 | 10.140 | 10.208 | extracted core |
-| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | -0.04 | -0.01 | -0.20 | extracted core |
+| column power (read bench) | <= 200 uW at tt | 98.9 |  |  | extracted core |
+| amplifier phase margin, lowest of six loop states (stability bench) | >= 60 deg | 76.4 | 69.5 | 75.7 | schematic |
+| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 10.279 | 10.265 | 10.224 | extracted core |
+| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | -0.01 | -0.05 | +0.02 | extracted core |
 | follower pair, bright and saturated pixel (bright bench, own row) | <= 1.5 V | 1.25 | 1.32 | 1.13 | extracted core |
+| follower pair, row selected after the line rose with no row selected (line_high bench, own row) | <= 1.5 V | 1.26 | 1.33 | 1.15 | extracted core |
+| line keeper's follower pair (line_high bench, own row) | <= 1.5 V | 1.31 | 1.30 | 1.27 | extracted core |
 | sequencer self-checking bench and reset test (Icarus) | 0 failures, 0 unknown | 0, 0 | | | RTL |
 
-Every figure is from the whole sign-off runs of this tree (`signoff run signoff/column_core.toml`,
-and `signoff run signoff/column.toml`, which ended 2026-12-21 08:25 UTC; CI runs the same two
-commands). "extracted" means the netlist extracted from layout/column_core.py; "extracted core"
+Every figure is from the whole sign-off runs of CI on a clean clone of commit f100e78, which holds
+the circuits and benches of this tree (`signoff run signoff/column_core.toml`, ended 2026-12-21
+11:14 UTC, and `signoff run signoff/column.toml`, ended 11:50 UTC). "extracted" means the netlist extracted from layout/column_core.py; "extracted core"
 means that netlist for the pixel, column source and amplifier, with the other cells (other rows,
-gain array, double sampling, level shifters) from their schematics; "schematic" means the
-schematic of the amplifier and gain array alone. No figure is from the model yet. Rows marked
+line keeper, gain array, double sampling, level shifters) from their schematics; "schematic" means
+the schematic of the amplifier and gain array alone. No figure is from the model yet. Rows marked
 "own row" are the project's own, added to the locked ones.
 
-Three rows are missed on the extracted core and are open in signoff/pending with their figures:
-gain 64 at ss_cold and ff_hot, and the 1000/100 e- ratio of the read and power-up benches (the
-100 e- read is about 4 % short). The noise bench refers its noise to charge on the sense node,
-while about 16 % of a photo-electron's charge stays on the photodiode node through tx, so per
-photo-electron the read noise is about 1.2 times the figures above (signoff/pending). The stretch
-row (1.5 e- at tt) is missed at 1.84 e-.
+Two rows are missed on the extracted core and are open in signoff/pending with their figures: the
+1000/100 e- ratio of the read and power-up benches, where the 100 e- read is about 4 % short. The
+noise bench refers its noise to charge on the sense node, while about 16 % of a photo-electron's
+charge stays on the photodiode node through tx, so per photo-electron the read noise is about 1.2
+times the figures above (signoff/pending). The stretch row (1.5 e- at tt) is missed at 1.81 e-.
 
 The row's photodiode is emptied by its own electronic shutter, a tx pulse while rst is high, before
 every exposure. The bench photodiode's clear is no longer used: on the extracted core a read after
@@ -70,12 +71,12 @@ group is the root-sum-square of its devices.
 
 | source | plan, tt | noise bench, tt | plan, ff_hot | noise bench, ff_hot |
 |---|---|---|---|---|
-| follower (noise charge and gate shot noise) | 1.9 | 1.82 | 2.6 | 2.48 |
-| column source (mirror, reference, switches) | 0.4 | 0.09 | 0.5 | 0.10 |
+| follower (noise charge and gate shot noise) | 1.9 | 1.80 | 2.6 | 2.45 |
+| column source (mirror, reference, switches) | 0.4 | 0.08 | 0.5 | 0.10 |
 | amplifier | 0.5 | 0.19 | 0.6 | 0.22 |
-| select, tx, rst | (in the line above) | 0.07 | (in the line above) | 0.33 |
+| select, tx, rst | (in the line above) | 0.06 | (in the line above) | 0.33 |
 | input switch, gain array, double sampling, level shifters | (in the line above) | 0.04 | (in the line above) | 0.04 |
-| total | 2.0 | 1.84 | 2.7 | 2.51 |
+| total | 2.0 | 1.81 | 2.7 | 2.48 |
 
 The follower's DC gate current in the same runs: 52 fA at tt and 109 fA at ff_hot. The listing
 covers the twelve largest devices; the groups are taken from it, so the smallest devices are left out.

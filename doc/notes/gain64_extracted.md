@@ -37,8 +37,10 @@ Two faults added up.
 | 3 uA, plate load | -4.01 % | -3.53 % | -1.76 % |
 | 2 uA, plate load, new input row | +1.22 % | -0.75 % | -0.37 % |
 
-The last row is `signoff sim signoff/column.toml gain64` at each corner on this tree. The others
-are the same bench on copies of the tree with the bias and cells changed.
+The last row is the gain64 bench in CI's run of signoff/column.toml on commit f100e78. The others
+are the same bench on copies of the tree with the bias and cells changed. At the crossings
+(doc/crossings.md) the error stays between -2.67 % (ff with worst-case passives) and +2.67 % (ff,
+105 C, VDDA 2.97 V).
 
 ## Tried and dropped
 
