@@ -84,6 +84,8 @@ meas tran keeper_gd_max max keeper_gate_drain
 meas tran keeper_sd_max max keeper_source_drain
 let keeper_worst = max(keeper_gs_max, max(keeper_gd_max, keeper_sd_max))
 echo "keeper_stress_v = $&keeper_worst"
+meas tran keeper_low min v(xcol.keeper)
+echo "keeper_low_v = $&keeper_low"
 
 * line when the row is selected, and its drift over the microsecond before
 let t_before = t0 - 1u

@@ -15,6 +15,7 @@ XCDS amp outs outr shr_t_h shr_t_b shr_b_h shr_b_b shs_t_h shs_t_b shs_b_h shs_b
 * reset would. Its select is open during every read.
 XKEEPSELECT col sel_b keeper vss sg13_hv_nmos w=1u l=0.6u $ the pixel's select at the rated length, as its gate sits at VDDA whenever the row is idle
 XKEEPER vsfd vrst keeper keeper sg13_lv_pmos w=0.3u l=0.13u $ same as the pixel follower, so the line rests at the follower's idle level at every corner
+XKEEPCAP keeper vss cap_cmim w=6u l=6u $ about 60 fF, holds the node near ground against the select's kick when sel_b falls
 
 * sequencer pulses to vdda
 XLRST rst rst_h rst_b vddl vdda vss level_shift

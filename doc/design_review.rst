@@ -499,10 +499,11 @@ kick when its select opens, a VDDA ramp with VDDL absent) and for the amplifier'
        to 4,250 electrons into the node each read. The keeper's own pairs (1.27 to 1.37 V) were
        printed and not judged.
      - minor
-     - The keeper's pairs are now held to 1.5 V by the row line_high_keeper_rating. The kick is
-       not fixed. A MIM capacitor of a few tens of fF on the keeper node would hold it above
-       ground.
-     - line_high bench (keeper_stress_v); listed in signoff/pending (line_keeper_kick).
+     - A 60 fF MIM capacitor on the keeper node (XKEEPCAP). The node's lowest level over the
+       line_high bench is now 0.44 to 0.47 V at tt, ss_cold, ff_hot and ff at -40 C, and the
+       keeper's largest pair 1.13 to 1.29 V. The keeper's pairs are held to 1.5 V by the row
+       line_high_keeper_rating.
+     - line_high bench (keeper_low_v printed, keeper_stress_v judged).
 
 The reviewer found the other changes sound in the cases it ran. The lowest phase margin of the six
 loop states is 69.5 deg at ss_cold and 66.3 deg at ss with best-case passives. The amplifier's
@@ -513,4 +514,5 @@ The extracted coupling from amp to sum is 0.074 fF, and az_b to sum rose from 0.
 which moves the reset level at gain 64 by about 80 mV before both samples. Read noise at ff_hot is
 2.48 e-. With VDDA ramped and VDDL absent the keeper's largest pair is 0.95 V. The reviewer did not
 run the read bench at ss_cold or ff_hot, the powerup, bright, cg or offset benches, or noise at tt
-and ss_cold on the changed tree, and did not simulate either proposed fix.
+and ss_cold on the changed tree, and did not simulate either proposed fix. The keeper capacitor was
+added after the review and run in the line_high bench alone before the whole run.

@@ -110,7 +110,7 @@ netlist.
 |---|---|---|
 | pixel | cells/pixel.spice | sg13_lv PMOS follower 0.3/0.13 um in its own n-well with its drain on vsfd, sg13_hv tx 0.3/0.6 um and rst 0.3/0.45 um, floating diffusion of 0.25 um2, NMOS select 1/0.45 um |
 | other rows | cells/pixel_rows.spice | 1023 off select devices and followers, 1.2 pF of line |
-| line keeper | cells/column.spice | a dummy row selected whenever the column's row is not, follower gate on vrst, so the line never rises to VDDA |
+| line keeper | cells/column.spice | a dummy row selected whenever the column's row is not, follower gate on vrst, so the line never rises to VDDA; 60 fF on its node against the select's kick |
 | column source | cells/csrc.spice | cascoded PMOS mirror, 1 uA from ib_sf = 1 uA, a 5.5 uA boost while rst is high, mirror gate held on a MIM capacitor while az is low, steered into vsfd while disabled, line clamped to vsfd |
 | amplifier | cells/ota.spice | cascoded common source with two-level cascodes, 20 uA branch from ib_ota = 2 uA, NMOS reset switch (a cell of its own) with a half-size dummy |
 | gain array | cells/gain_array.spice | input switch opened by iso, a 0.95 pF MIM load on the input plate, 64 unit MIM caps in, 1 + 63 switched units in feedback, gain 64/(1 + code), deselected banks tied to amp, a 0.5 pF load on amp during reset |

@@ -34,9 +34,13 @@ the tree before the amplifier's bias moved to 2 uA. The follower figure did not 
 At ss_cold (VDDA 2.97 V) the line still climbs to 2.77 V before the select, which is safe only
 because VDDA is that low. While rst is high at idle the column source's boost runs as well, and
 the keeper would have to sink 6.5 uA, which its select cannot pass at that gate drive. Enabling
-the boost from the row select would leave it 1 uA. The keeper's own node is pulled about 0.2 V
-below ground when sel_b falls, and its largest pair is 1.37 V (row line_high_keeper_rating). Both
-are open in signoff/pending.
+the boost from the row select would leave it 1 uA, and this is open in signoff/pending.
+
+When sel_b falls at the start of a read, the select's gate kicked the small keeper node from the
+clamp level to about 0.2 V below ground, which forward-biased its drain junction. A 60 fF MIM
+capacitor on the node keeps it at 0.44 V or more (keeper_low_v of the line_high bench at tt,
+ss_cold, ff_hot and ff at -40 C), and the keeper's largest pair is then 1.29 V (row
+line_high_keeper_rating).
 
 ## Tried and dropped
 
