@@ -29,23 +29,23 @@ pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from 
 | conversion gain at the column line (cg bench) | >= 35 uV/e- | 189.7 | 184.6 | 192.8 | extracted core |
 | conversion gain of the drawn core alone (cg bench, column_core.toml) | >= 35 uV/e- | 190.1 | 185.3 | 192.9 | extracted |
 | read noise at gain 64, estimate from .noise (noise bench) | <= 3 e- rms | 1.81 | 1.54 | 2.48 | extracted core |
-| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.119 |  |  | extracted core |
-| gain-64 error (gain64 bench) | within 3 % | +1.22 | -0.75 | -0.37 | extracted core |
+| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.113 |  |  | extracted core |
+| gain-64 error (gain64 bench) | within 3 % | +1.22 | -0.76 | -0.36 | extracted core |
 | read time, 0/100/1000 e- at gain 8 (read bench) | <= 20 us | 6.21 | 6.21 | 6.21 | extracted core |
-| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.410 | 10.266 | 10.360 | extracted core |
+| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.410 | 10.247 | 10.360 | extracted core |
 | follower terminal pair over the run (read bench) | <= 1.5 V | 1.25 | 1.31 | 1.26 | extracted core |
 | column power (read bench) | <= 200 uW at tt | 98.9 |  |  | extracted core |
 | amplifier phase margin, lowest of six loop states (stability bench) | >= 60 deg | 76.4 | 69.5 | 75.7 | schematic |
-| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 10.279 | 10.265 | 10.224 | extracted core |
-| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | -0.01 | -0.05 | +0.02 | extracted core |
+| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 10.278 | 10.267 | 10.224 | extracted core |
+| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | -0.01 | -0.07 | +0.02 | extracted core |
 | follower pair, bright and saturated pixel (bright bench, own row) | <= 1.5 V | 1.25 | 1.32 | 1.13 | extracted core |
 | follower pair, row selected after the line rose with no row selected (line_high bench, own row) | <= 1.5 V | 1.26 | 1.33 | 1.15 | extracted core |
-| line keeper's follower pair (line_high bench, own row) | <= 1.5 V | 1.31 | 1.30 | 1.27 | extracted core |
+| line keeper's follower pair (line_high bench, own row) | <= 1.5 V | 1.25 | 1.29 | 1.13 | extracted core |
 | sequencer self-checking bench and reset test (Icarus) | 0 failures, 0 unknown | 0, 0 | | | RTL |
 
-Every figure is from the whole sign-off runs of CI on a clean clone of commit f100e78, which holds
+Every figure is from the whole sign-off runs of CI on a clean clone of commit 216bea3, which holds
 the circuits and benches of this tree (`signoff run signoff/column_core.toml`, ended 2026-12-21
-11:14 UTC, and `signoff run signoff/column.toml`, ended 11:50 UTC). "extracted" means the netlist extracted from layout/column_core.py; "extracted core"
+12:02 UTC, and `signoff run signoff/column.toml`, ended 12:36 UTC). "extracted" means the netlist extracted from layout/column_core.py; "extracted core"
 means that netlist for the pixel, column source and amplifier, with the other cells (other rows,
 line keeper, gain array, double sampling, level shifters) from their schematics; "schematic" means
 the schematic of the amplifier and gain array alone. No figure is from the model yet. Rows marked

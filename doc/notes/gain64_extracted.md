@@ -35,9 +35,9 @@ Two faults added up.
 | 1.5 uA, plate load | -2.09 % | -4.55 % | -9.62 % |
 | 2 uA, plate load | -3.17 % | -3.92 % | -2.71 % |
 | 3 uA, plate load | -4.01 % | -3.53 % | -1.76 % |
-| 2 uA, plate load, new input row | +1.22 % | -0.75 % | -0.37 % |
+| 2 uA, plate load, new input row | +1.22 % | -0.76 % | -0.36 % |
 
-The last row is the gain64 bench in CI's run of signoff/column.toml on commit f100e78. The others
+The last row is the gain64 bench in CI's run of signoff/column.toml on commit 216bea3. The others
 are the same bench on copies of the tree with the bias and cells changed. At the crossings
 (doc/crossings.md) the error stays between -2.67 % (ff with worst-case passives) and +2.67 % (ff,
 105 C, VDDA 2.97 V).
