@@ -155,3 +155,20 @@ proc netlist::flat_below {nets prefix} {
     }
     return $renamed
 }
+
+# Name of the one instance of cell inside the subcircuit parent
+proc netlist::instance_of {subckts parent cell} {
+    if {![dict exists $subckts $parent]} {
+        error "netlist: no subcircuit $parent"
+    }
+    set found {}
+    foreach instance [lindex [dict get $subckts $parent] 1] {
+        if {[lindex $instance 2] eq $cell} {
+            lappend found [lindex $instance 0]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "netlist: $parent has [llength $found] instances of $cell, not one"
+    }
+    return [lindex $found 0]
+}

@@ -112,15 +112,7 @@ if {[catch {
     set nodes [measure::read_table [file join $run read_nodes.txt]]
     set pairs {}
     # the drawn core is simulated from its flat extraction
-    set core ""
-    foreach instance [lindex [dict get $subckts column] 1] {
-        if {[lindex $instance 2] eq "column_core"} {
-            set core "xcol.[lindex $instance 0]."
-        }
-    }
-    if {$core eq ""} {
-        error "column has no instance of column_core"
-    }
+    set core "xcol.[netlist::instance_of $subckts column column_core]."
     foreach pair [netlist::mos_pairs $leaves {sg13_hv_nmos sg13_hv_pmos}] {
         lassign $pair label a b
         lassign [netlist::flat_below [list $a $b] $core] a b

@@ -34,16 +34,11 @@ foreach pair $pairs {
 set nets [lsort -unique [lsearch -all -inline -not -exact $nets 0]]
 
 # The drawn core is simulated from its flat extraction, where x1/n becomes x1_n
-set core ""
-foreach instance [lindex [dict get $subckts column] 1] {
-    if {[lindex $instance 2] eq "column_core"} {
-        set core "[lindex $column 0].[lindex $instance 0]."
-    }
-}
-if {$core eq ""} {
-    puts stderr "save_nets: column has no instance of column_core"
+if {[catch {netlist::instance_of $subckts column column_core} core]} {
+    puts stderr "save_nets: $core"
     exit 1
 }
+set core "[lindex $column 0].$core."
 set nets [lsort -unique [netlist::flat_below $nets $core]]
 
 set channel [open $output w]

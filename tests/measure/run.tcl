@@ -443,6 +443,14 @@ test netlist_flat_below_prefix {
     same [netlist::flat_below {} x.xc.] {}
 }
 
+test netlist_instance_of {
+    set subckts [netlist::read_subckts [list [netlist_case two_level.spice]]]
+    same [netlist::instance_of $subckts inner cap_cmim] xc1
+    raises {netlist::instance_of $subckts outer inner} "*has 2 instances of inner, not one"
+    raises {netlist::instance_of $subckts inner outer} "*has 0 instances of outer, not one"
+    raises {netlist::instance_of $subckts missing inner} "*no subcircuit missing"
+}
+
 test netlist_bad_input {
     raises {netlist::read_subckts [list [netlist_case no_such.spice]]} "*no file*"
     raises {netlist::read_subckts [list [netlist_case unterminated.spice]]} "*ends inside .subckt open"
