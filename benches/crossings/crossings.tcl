@@ -45,12 +45,6 @@ set blocks [list \
          "whole column, column source on with no row selected before the first read"] \
 ]
 
-# Own benches of a generated configuration
-set own_benches {}
-
-# Rows copied onto an own bench's figure: configuration, source configuration, row, new row, figure
-set stand_ins {}
-
 # The column's benches take minutes and the rest seconds, so these start first and the three
 # slots end together
 set slow_benches {powerup gain64 line_high}
@@ -119,19 +113,6 @@ proc Chain {path} {
     return $chain
 }
 
-proc RowSection {key name} {
-    global projects
-    foreach path [Chain [dict get $projects $key]] {
-        foreach section [Sections $path] {
-            lassign $section header lines
-            if {$header eq "\[\[spec\]\]" && [lsearch -regexp $lines "^\\s*name\\s*=\\s*\"$name\""] >= 0} {
-                return $lines
-            }
-        }
-    }
-    error "no row $name in [dict get $projects $key]"
-}
-
 # Generated configurations
 # Each one is a project configuration with its included specification written out in full, the
 # crossings in place of the locked corners and no faults. It includes no locked file, and it is
@@ -152,7 +133,7 @@ proc CornerText {crossing} {
 }
 
 proc Configuration {key} {
-    global projects crossings own_benches stand_ins
+    global projects crossings
     set top ""
     set body ""
     foreach path [Chain [dict get $projects $key]] {
@@ -171,27 +152,6 @@ proc Configuration {key} {
     }
     foreach crossing $crossings {
         append body [CornerText $crossing] \n
-    }
-    if {[dict exists $own_benches $key]} {
-        foreach line [split [string trim [dict get $own_benches $key]] \n] {
-            append body [string trim $line] \n
-        }
-        append body \n
-    }
-    foreach stand_in $stand_ins {
-        lassign $stand_in target source row new_row figure
-        if {$target ne $key} {
-            continue
-        }
-        append body "\[\[spec\]\]\n"
-        foreach line [RowSection $source $row] {
-            if {[regexp {^\s*name\s*=} $line]} {
-                set line "name = \"$new_row\""
-            } elseif {[regexp {^\s*figure\s*=} $line]} {
-                set line "figure = \"$figure\""
-            }
-            append body $line \n
-        }
     }
     return "$top\n$body"
 }
