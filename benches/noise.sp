@@ -1,4 +1,4 @@
-dunlin column: read noise at gain 64, .noise weighted by the double-sampling transfer
+dunlin column: read noise at gain 64, .noise weighted by the double-sampling transfer, per electron through tx
 .include cells/column_core.spice
 .include cells/column.spice
 .include benches/photodiode.spice
@@ -6,6 +6,9 @@ dunlin column: read noise at gain 64, .noise weighted by the double-sampling tra
 * The controls play a dark read up to just before the signal sample. For the small-signal
 * runs each is then set to its level in the amplification phase.
 .param t0=2u hi={vddl}
+.param q=1.602e-19 electrons=100
+.csparam electrons={electrons}
+.csparam charge_current={electrons*q/0.1u}
 
 * supplies, references and bias currents
 Vdda vdda 0 {vdd}
@@ -86,9 +89,55 @@ Routr outr 0 1e12 noisy=0
 Routs outs 0 1e12 noisy=0
 Isig 0 sn dc 0 ac 0
 
+* charge for the transfer efficiency, each switched on by its gain in .control: into the
+* photodiode 1 us into the exposure, or straight on sn 0.1 us after tx has fallen
+Vphoto photo 0 pwl(0 0 1u 0 1.01u 1 1.11u 1 1.12u 0)
+Gphoto pd 0 photo 0 0
+Vdirect direct 0 pwl(0 0 {t0+4.6u} 0 {t0+4.61u} 1 {t0+4.71u} 1 {t0+4.72u} 0)
+Gdirect sn 0 direct 0 0
+
 .control
-* levels from the transient, 0.1 us before the reset sample, where amp is near its reset level
-tran 10n 6u 0 10n
+* transfer efficiency: the read past the transfer up to 0.1 us before the signal sample, once with
+* charge through tx and once with the same charge straight on sn, each against the dark read at
+* the same instant. The dark read runs last, and the holds below take their levels from it.
+set charge_current = "$&charge_current"
+alter @Gphoto[gain] = $charge_current
+tran 10n 8u 0 10n
+meas tran sn_photo find v(sn) at=7.9u
+meas tran col_photo find v(col) at=7.9u
+set photo_plot = $curplot
+alter @Gphoto[gain] = 0
+
+alter @Gdirect[gain] = $charge_current
+tran 10n 8u 0 10n
+meas tran sn_direct find v(sn) at=7.9u
+meas tran col_direct find v(col) at=7.9u
+set direct_plot = $curplot
+alter @Gdirect[gain] = 0
+
+* Dark read, and the levels 0.1 us before the reset sample, where amp is near its reset level.
+* The charge pulses are removed too, so that their edges no longer set time steps.
+alter @Vphoto[pwl] = [ 0 0 ]
+alter @Vdirect[pwl] = [ 0 0 ]
+tran 10n 8u 0 10n
+meas tran sn_dark find v(sn) at=7.9u
+meas tran col_dark find v(col) at=7.9u
+let sn_step_photo_mv = ({$photo_plot}.sn_photo - sn_dark) * 1e3
+let sn_step_direct_mv = ({$direct_plot}.sn_direct - sn_dark) * 1e3
+let col_step_photo_mv = ({$photo_plot}.col_photo - col_dark) * 1e3
+let col_step_direct_mv = ({$direct_plot}.col_direct - col_dark) * 1e3
+echo "transfer_electrons = $&electrons"
+echo "sn_step_photo_mv = $&sn_step_photo_mv"
+echo "sn_step_direct_mv = $&sn_step_direct_mv"
+echo "col_step_photo_mv = $&col_step_photo_mv"
+echo "col_step_direct_mv = $&col_step_direct_mv"
+if sn_step_direct_mv gt -1
+  echo "error: the charge put on sn moves it by $&sn_step_direct_mv mV, not down by at least 1 mV, so no transfer efficiency is taken"
+  quit 1
+end
+let transfer_efficiency = sn_step_photo_mv / sn_step_direct_mv
+echo "transfer_efficiency = $&transfer_efficiency"
+
 meas tran sn_level find v(sn) at=5.9u
 meas tran sum_level find v(sum) at=5.9u
 meas tran amp_level find v(amp) at=5.9u

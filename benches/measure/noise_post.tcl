@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Read noise of the noise bench: .noise spectra weighted by the double-sampling transfer
+# Read noise of the noise bench: .noise spectra weighted by the double-sampling transfer, per photo-electron
 
 lappend auto_path [file dirname [file normalize [info script]]]
 package require measure
@@ -13,19 +13,30 @@ if {![info exists env(SIGNOFF_DIR)]} {
 set sample_interval 2.0e-6
 # Devices listed by name, largest first
 set listed 12
+# Highest transfer efficiency taken as real, allowing for numerical noise on the two steps
+set efficiency_limit 1.2
 
 if {[catch {
     set run $env(SIGNOFF_DIR)
-    set log [measure::read_log [file join $run run.log] {out_uv_per_e sn_current_fa}]
-    set volts_per_electron [expr {[dict get $log out_uv_per_e] * 1e-6}]
-    if {$volts_per_electron <= 0} {
+    set log [measure::read_log [file join $run run.log] {out_uv_per_e sn_current_fa transfer_efficiency}]
+    set volts_per_sn_electron [expr {[dict get $log out_uv_per_e] * 1e-6}]
+    if {$volts_per_sn_electron <= 0} {
         error "out_uv_per_e is not positive"
     }
+
+    # A photo-electron gives less signal than an electron put on sn, so the noise
+    # is referred through the transfer gate.
+    set efficiency [dict get $log transfer_efficiency]
+    if {$efficiency <= 0 || $efficiency > $efficiency_limit} {
+        error "transfer_efficiency $efficiency is outside 0 to $efficiency_limit"
+    }
+    set volts_per_electron [expr {$volts_per_sn_electron * $efficiency}]
     set spectra [measure::read_spectra [file join $run noise_spectra.txt]]
     set freqs [dict get $spectra frequency]
 
     set total [measure::cds_noise $freqs [dict get $spectra onoise_spectrum] $sample_interval]
     set electrons [expr {$total / $volts_per_electron}]
+    set sn_electrons [expr {$total / $volts_per_sn_electron}]
 
     # each device's own line, its sub-generators folded in
     set names [lsearch -all -inline -glob [dict keys $spectra] onoise_*]
@@ -54,8 +65,10 @@ if {[catch {
         lappend shares [list [string range $name 7 end] [expr {$rms / $volts_per_electron}]]
     }
 
-    puts "read noise is an estimate: .noise of the amplification phase, weighted by 4 sin^2(pi f Ts) with Ts = 2.0 us"
+    puts "read noise is an estimate: .noise of the amplification phase, weighted by 4 sin^2(pi f Ts) with Ts = 2.0 us, per electron through tx"
     puts [format "read_noise_e = %.4f" $electrons]
+    puts [format "read_noise_sn_e = %.4f" $sn_electrons]
+    puts [format "transfer_efficiency = %.4f" $efficiency]
     puts [format "output_noise_uv = %.2f" [expr {$total * 1e6}]]
     puts [format "device_sum_e = %.4f" [expr {sqrt($sum) / $volts_per_electron}]]
     puts [format "follower_gate_current_fa = %.2f" [dict get $log sn_current_fa]]

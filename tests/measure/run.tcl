@@ -119,7 +119,7 @@ test table_missing_file {
 }
 
 test table_garbled_number {
-    raises {measure::read_table [case table_garbled.txt]} "*line 4*\"2.0000O000e-12\" is not a finite number"
+    raises {measure::read_table [case table_garbled.txt]} "*line 4*\"2.0000O000e-12\" is not a finite number*"
 }
 
 test table_truncated_row {
@@ -189,11 +189,11 @@ test log_failed_meas {
 }
 
 test log_failed_value {
-    raises {measure::read_log [case figures.log] {read_time_us}} "*read_time_us: \"failed\" is not a finite number"
+    raises {measure::read_log [case figures.log] {read_time_us}} "*read_time_us: \"failed\" is not a finite number*"
 }
 
 test log_nan {
-    raises {measure::read_log [case figures.log] {ratio}} "*ratio: \"nan\" is not a finite number"
+    raises {measure::read_log [case figures.log] {ratio}} "*ratio: \"nan\" is not a finite number*"
 }
 
 test log_complex_value {
@@ -201,7 +201,7 @@ test log_complex_value {
 }
 
 test log_empty_value {
-    raises {measure::read_log [case figures.log] {sf_stress_v}} "*sf_stress_v: \"\" is not a finite number"
+    raises {measure::read_log [case figures.log] {sf_stress_v}} "*sf_stress_v: \"\" is not a finite number*"
 }
 
 test log_printed_twice {
@@ -231,7 +231,7 @@ test value_at_outside {
 test value_at_bad_input {
     raises {measure::value_at {0 1 2} {0 1} 0.5} "*3 times but 2 values"
     raises {measure::value_at {0 2 1} {0 1 2} 0.5} "*times decrease*"
-    raises {measure::value_at {0 1 2} {0 1.o 2} 0.5} "*\"1.o\" is not a finite number"
+    raises {measure::value_at {0 1 2} {0 1.o 2} 0.5} "*\"1.o\" is not a finite number*"
     raises {measure::value_at {} {} 0.5} "*no data"
 }
 
@@ -336,7 +336,7 @@ test conversion_gain_both_directions {
 test conversion_gain_bad_electrons {
     raises {measure::conversion_gain 0.3 0.42 0} "*electrons 0.0 is not positive"
     raises {measure::conversion_gain 0.3 0.42 -100} "*not positive"
-    raises {measure::conversion_gain 0.3 0.4x2 100} "*\"0.4x2\" is not a finite number"
+    raises {measure::conversion_gain 0.3 0.4x2 100} "*\"0.4x2\" is not a finite number*"
 }
 
 # Noise
@@ -391,7 +391,7 @@ test noise_bad_input {
     raises {measure::cds_noise {1 10 100} {1e-8 -1e-8 1e-8} 1e-6} "*negative density*"
     raises {measure::cds_noise {1 10 100} {1e-8 1e-8} 1e-6} "*3 frequencies but 2 densities"
     raises {measure::cds_noise {1 10 100} {1e-8 1e-8 1e-8} 0} "*ts 0.0 is not positive"
-    raises {measure::integrate_psd {1 10 100} {1e-8 nan 1e-8}} "*\"nan\" is not a finite number"
+    raises {measure::integrate_psd {1 10 100} {1e-8 nan 1e-8}} "*\"nan\" is not a finite number*"
 }
 
 # Statistics
@@ -407,7 +407,7 @@ test stats_known {
 test stats_bad_input {
     raises {measure::stats {1.5}} "*at least two values*"
     raises {measure::stats {}} "*no data"
-    raises {measure::stats {1 Inf}} "*\"Inf\" is not a finite number"
+    raises {measure::stats {1 Inf}} "*\"Inf\" is not a finite number*"
 }
 
 # Netlist flattening
@@ -491,8 +491,9 @@ test post_cg_known_gain {
     near [figure $output transfer_error_pct] [expr {(103.0 / 104.4 - 1) * 100}] 1e-3
 }
 
-test post_noise_known_answer {
-    set folder [file join [pwd] build tests posts noise]
+# A noise run folder: the RC spectrum and a log whose last lines are given
+proc noise_run {name efficiency_lines} {
+    set folder [file join [pwd] build tests posts $name]
     file mkdir $folder
     lassign [rc_spectrum 20] freqs psd
     set channel [open [file join $folder noise_spectra.txt] w]
@@ -504,11 +505,46 @@ test post_noise_known_answer {
     set channel [open [file join $folder run.log] w]
     puts $channel "out_uv_per_e = 50.0"
     puts $channel "sn_current_fa = 200.0"
+    foreach line $efficiency_lines {
+        puts $channel $line
+    }
     close $channel
-    lassign [post noise_post.tcl $folder] status output
+    return $folder
+}
+
+test post_noise_known_answer {
+    lassign [post noise_post.tcl [noise_run noise {"transfer_efficiency = 0.8"}]] status output
     same $status 0
-    near [figure $output read_noise_e] [expr {sqrt([cds_variance 2.5e-6 300.0]) / 50e-6}] 0.01
+    set sn_electrons [expr {sqrt([cds_variance 2.5e-6 300.0]) / 50e-6}]
+    near [figure $output read_noise_sn_e] $sn_electrons 0.01
+    near [figure $output read_noise_e] [expr {$sn_electrons / 0.8}] 0.01
+    near [figure $output device_sum_e] [expr {$sn_electrons / 0.8}] 0.01
+    near [figure $output transfer_efficiency] 0.8 1e-6
     near [figure $output follower_gate_current_fa] 200.0 1e-6
+}
+
+test post_noise_efficiency_unread {
+    foreach {name lines pattern} {
+        noise_efficiency_missing {} "*transfer_efficiency is not in the log*"
+        noise_efficiency_garbled {"transfer_efficiency = 0.8l2"} "*\"0.8l2\" is not a finite number*"
+        noise_efficiency_empty {"transfer_efficiency = "} "*\"\" is not a finite number*"
+    } {
+        lassign [post noise_post.tcl [noise_run $name $lines]] status output
+        same $status 1
+        if {![string match $pattern $output]} {
+            error "$name: wrong error \"$output\""
+        }
+    }
+}
+
+test post_noise_efficiency_out_of_range {
+    foreach {name efficiency} {noise_efficiency_zero 0 noise_efficiency_negative -0.81 noise_efficiency_high 1.25} {
+        lassign [post noise_post.tcl [noise_run $name [list "transfer_efficiency = $efficiency"]]] status output
+        same $status 1
+        if {![string match "*transfer_efficiency * is outside 0 to 1.2*" $output]} {
+            error "$name: wrong error \"$output\""
+        }
+    }
 }
 
 test post_missing_input_fails {
