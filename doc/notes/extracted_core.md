@@ -49,8 +49,9 @@ The transfer is not complete. The photodiode node is cut off at a level that fol
 so after a bright read it ends lower than after a dark one, and about 16 % of the charge stays on it
 until the next shutter empties it (transfer_error_pct of the cg bench, -16.4 % at tt against charge
 put straight on the sense node). The loss is close to linear, and the shutter keeps it out of the
-next read. The noise bench refers its noise to charge on the sense node, so its figure is about
-1.2 times too low per photo-electron (signoff/pending).
+next read. The noise bench measures this loss with 100 e- and refers its noise through it, which
+multiplies read noise by about 1.23 and puts ff_hot at 3.04 e- (design note on holding the floating
+nodes for .noise).
 
 The read ratio is not met. In the column's read bench at tt the 100 e- read is about 4 % short of a
 tenth of the 1000 e- read (ratio 10.41). The shortfall is already there while tx is high, when the
