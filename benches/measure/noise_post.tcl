@@ -31,6 +31,7 @@ if {[catch {
         error "transfer_efficiency $efficiency is outside 0 to $efficiency_limit"
     }
     set volts_per_electron [expr {$volts_per_sn_electron * $efficiency}]
+
     set spectra [measure::read_spectra [file join $run noise_spectra.txt]]
     set freqs [dict get $spectra frequency]
 
