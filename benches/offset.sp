@@ -4,7 +4,7 @@ dunlin column: reset-reset read at gain 1, offset referred to the pixel output
 .include benches/photodiode.spice
 .include benches/sequencer_drive.spice
 
-.param t0=2u
+.param t0=1u
 
 * supplies, references and bias currents
 Vdda vdda 0 {vdd}
@@ -44,9 +44,9 @@ Cnextr outr 0 50f
 
 .control
 * the largest step stays below the sequencer's output delay
-tran 10n 10u 0 2n
-meas tran outs_hold find v(outs) at=9.5u
-meas tran outr_hold find v(outr) at=9.5u
+tran 10n 7.9u 0 2n
+meas tran outs_hold find v(outs) at=7.8u
+meas tran outr_hold find v(outr) at=7.8u
 let offset_mv = (outs_hold - outr_hold)*1e3
 echo "offset_mv = $&offset_mv"
 .endc
