@@ -18,6 +18,8 @@ Icas ib_cas 0 1u
 * read transfers 20,000 e-, far beyond what the sense node can take.
 Vsel selp 0 PWL(0 0 {t0-10n} 0 {t0} {vdd} {t0+6u} {vdd} {t0+6.01u} 0 {t1-10n} 0 {t1} {vdd})
 Rsel selp sel 1k
+Vselb selbp 0 PWL(0 {vdd} {t0-10n} {vdd} {t0} 0 {t0+6u} 0 {t0+6.01u} {vdd} {t1-10n} {vdd} {t1} 0)
+Rselb selbp sel_b 1k
 Ven enp 0 PWL(0 0 {t0-10n} 0 {t0} {vdd} {t0+6u} {vdd} {t0+6.01u} 0 {t1-10n} 0 {t1} {vdd})
 Ren enp col_en 1k
 Venb enbp 0 PWL(0 {vdd} {t0-10n} {vdd} {t0} 0 {t0+6u} 0 {t0+6.01u} {vdd} {t1-10n} {vdd} {t1} 0)
@@ -37,7 +39,7 @@ XPD pd clr 0 photodiode
 Vclr clr 0 0
 Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {20000*q/0.1u} {t1-0.89u} {20000*q/0.1u} {t1-0.88u} 0)
 
-XCORE col pd sn sum amp rst rst_b tx sel col_en col_en_b az az_b vrst vsfd ib_sf ib_cas ib_ota vdda 0 column_core
+XCORE col pd sn sum amp rst rst_b tx sel sel_b col_en col_en_b az az_b vrst vsfd ib_sf ib_cas ib_ota vdda 0 column_core
 XROWS col vrst vsfd vdda 0 pixel_rows
 Vg gon 0 {vdd}
 XGAIN col sum amp az 0 gon gon gon gon gon gon gon 0 0 0 0 0 0 vdda 0 gain_array
@@ -46,6 +48,10 @@ XGAIN col sum amp az 0 gon gon gon gon gon gon gon 0 0 0 0 0 0 vdda 0 gain_array
 .ic v(sn)=0.4
 
 .control
+* The node between the boost's select and enable switches floats while both are open, and the
+* DC operating point fails. We go straight to the transient operating point, because after
+* failed gmin and source stepping the sense node and photodiode drift by a few mV/us.
+optran 0 0 0 100n 10u 0
 tran 10n 18u 0 10n
 let gate_source = abs(v(sn) - v(xcore.xpix_src))
 let gate_drain = abs(v(sn) - v(vsfd))

@@ -17,6 +17,8 @@ Icas ib_cas 0 1u
 * row and column controls at vdda level through 1 kOhm, read timing of the sequencer
 Vsel selp 0 PWL(0 0 {t0-10n} 0 {t0} {vdd} {t2+7u} {vdd} {t2+7.01u} 0)
 Rsel selp sel 1k
+Vselb selbp 0 PWL(0 {vdd} {t0-10n} {vdd} {t0} 0 {t2+7u} 0 {t2+7.01u} {vdd})
+Rselb selbp sel_b 1k
 Ven enp 0 PWL(0 0 {t0-10n} 0 {t0} {vdd} {t2+7u} {vdd} {t2+7.01u} 0)
 Ren enp col_en 1k
 Venb enbp 0 PWL(0 {vdd} {t0-10n} {vdd} {t0} 0 {t2+7u} 0 {t2+7.01u} {vdd})
@@ -37,7 +39,7 @@ Vtxs txs 0 PULSE(0 {vdd} {t0-1.5u} 2n 2n 0.3u 8u)
 Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {1000*q/0.1u} {t1-0.89u} {1000*q/0.1u} {t1-0.88u} 0)
 Isn sn 0 PWL(0 0 {t2+4.6u} 0 {t2+4.61u} {1000*q/0.1u} {t2+4.71u} {1000*q/0.1u} {t2+4.72u} 0)
 
-XCORE col pd sn sum amp rst rst_b tx sel col_en col_en_b az az_b vrst vsfd ib_sf ib_cas ib_ota vdda 0 column_core
+XCORE col pd sn sum amp rst rst_b tx sel sel_b col_en col_en_b az az_b vrst vsfd ib_sf ib_cas ib_ota vdda 0 column_core
 XROWS col vrst vsfd vdda 0 pixel_rows
 * Cin of the gain array, 64 units, on the held summing node
 Vg gon 0 {vdd}
@@ -48,6 +50,10 @@ let starts = vector(3)
 let starts[0] = 2e-6
 let starts[1] = 10e-6
 let starts[2] = 18e-6
+* The node between the boost's select and enable switches floats while both are open, and the
+* DC operating point fails. We go straight to the transient operating point, because after
+* failed gmin and source stepping the sense node and photodiode drift by a few mV/us.
+optran 0 0 0 100n 10u 0
 tran 10n 26u 0 10n
 let k = 0
 while k < 3

@@ -3,7 +3,7 @@
 + g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda vss
 
 * signal path
-XCORE col pd sn sum amp rst_h rst_b tx_h sel_h col_en_h col_en_b az_h az_b vrst vsfd ib_sf ib_cas ib_ota vdda vss column_core
+XCORE col pd sn sum amp rst_h rst_b tx_h sel_h sel_b col_en_h col_en_b az_h az_b vrst vsfd ib_sf ib_cas ib_ota vdda vss column_core
 XROWS col vrst vsfd vdda vss pixel_rows
 XGAIN col sum amp az_h iso_h iso_b g0_h g1_h g2_h g3_h g4_h g5_h g0_b g1_b g2_b g3_b g4_b g5_b vdda vss gain_array
 XCDS amp outs outr shr_t_h shr_t_b shr_b_h shr_b_b shs_t_h shs_t_b shs_b_h shs_b_b vdda vss cds

@@ -1,5 +1,5 @@
 * cascoded PMOS column source with a sampled mirror gate and a settling boost
-.subckt csrc col col_en col_en_b rst_b az_b vsfd ib_sf ib_cas vdda vss
+.subckt csrc col col_en col_en_b rst_b sel_b az_b vsfd ib_sf ib_cas vdda vss
 
 * references
 XREF mid ib_sf vdda vdda sg13_hv_pmos w=1u l=8u $ same as XMAIN for a 1:1 copy
@@ -20,10 +20,13 @@ XCASO out ib_cas drain vdda sg13_hv_pmos w=2u l=1u $ cascode, copy of XREFC
 * settling boost
 * The boost hangs on the reference, not on the held gate. It stops with rst, 1.5 us before az
 * falls, so the reference has recovered from the switching kick when the gate is sampled.
-* rst is high at idle as well, which is why the branch also goes through an enable switch.
+* rst is high at idle, so the branch also passes the row select and the enable. Without the
+* select the boost ran whenever the source was on with no row selected, and the line keeper
+* cannot sink it.
 XBOOST boost ib_sf vdda vdda sg13_hv_pmos w=1u l=1.6u $ about 5.5 uA, short L for little gate charge to kick the reference
 XBRST boost_on rst_b boost vdda sg13_hv_pmos w=1u l=0.5u $ rated length, small drop at 5.5 uA
-XBEN col col_en_b boost_on vdda sg13_hv_pmos w=1u l=0.5u $ same as XBRST
+XBSEL boost_sel sel_b boost_on vdda sg13_hv_pmos w=1u l=0.5u $ same as XBRST
+XBEN col col_en_b boost_sel vdda sg13_hv_pmos w=1u l=0.5u $ same as XBRST
 
 * enable, current steering and idle clamp
 * While disabled the current is steered into vsfd instead of being cut off, so the cascode

@@ -606,9 +606,10 @@ def draw_column_source(layout):
     switch = Row(canvas, "switch", [
         Mos("XAZ", "pmosHV", "0.3u", "0.5u", 1, "ib_sf", "held", "az_b"),
         Mos("XBRST", "pmosHV", "1u", "0.5u", 1, "boost", "boost_on", "rst_b"),
-        Mos("XBEN", "pmosHV", "1u", "0.5u", 1, "boost_on", "col", "col_en_b"),
+        Mos("XBSEL", "pmosHV", "1u", "0.5u", 1, "boost_on", "boost_sel", "sel_b"),
+        Mos("XBEN", "pmosHV", "1u", "0.5u", 1, "boost_sel", "col", "col_en_b"),
         Mos("XEN", "pmosHV", "1u", "0.5u", 1, "out", "col", "col_en_b"),
-    ], ["ib_sf", "held", "out", "col", "boost", "boost_on"], "top", start, beside=True)
+    ], ["ib_sf", "held", "out", "col", "boost", "boost_on", "boost_sel"], "top", start, beside=True)
 
     # current steering and line clamp, on the substrate
     steering = Row(canvas, "steering", [
@@ -649,9 +650,10 @@ def draw_column_source(layout):
     boost_x = mirror.gap_after("XBOOST")
     col_en_b_x = switch.gap_after("XBEN")
     rst_b_x = switch.gap_after("XBRST")
+    sel_b_x = switch.gap_after("XBSEL")
     mirror.finish(channel, {"drain": [drain_x], "mid": [mid_x], "boost": [boost_x]})
     cascode.finish(channel, {"drain": [drain_x], "mid": [mid_x], "ib_sf": [ib_sf_x]})
-    switch.finish(channel, {"boost": [boost_x], "rst_b": [rst_b_x]})
+    switch.finish(channel, {"boost": [boost_x], "rst_b": [rst_b_x], "sel_b": [sel_b_x]})
     steering.finish(channel, {"col_en_b": [col_en_b_x]})
 
     for row in (mirror, cascode):
@@ -692,6 +694,7 @@ def draw_column_source(layout):
     riser(canvas, "boost", boost_x, [mirror, switch])
     riser(canvas, "col_en_b", col_en_b_x, [switch, steering])
     riser(canvas, "rst_b", rst_b_x, [switch], extra=[edge])
+    riser(canvas, "sel_b", sel_b_x, [switch], extra=[edge])
 
     # col_en reaches no device of the block; it is kept as a labelled stub for the port list
     canvas.box("metal3", -4.35, edge - 0.2, -4.05, edge + 0.4)
@@ -703,6 +706,7 @@ def draw_column_source(layout):
     canvas.label("metal3", "vsfd", channel["vsfd"], steering.bus_y["vsfd"])
     canvas.label("metal3", "col", channel["col"], steering.bus_y["col"])
     canvas.label("metal3", "rst_b", rst_b_x, edge)
+    canvas.label("metal3", "sel_b", sel_b_x, edge)
     canvas.label("metal3", "az_b", channel["az_b"], edge)
     canvas.label("metal3", "col_en", -4.2, edge)
     canvas.label("metal3", "vdda", channel["vdda"], edge)
