@@ -20,9 +20,8 @@ XCASO out ib_cas drain vdda sg13_hv_pmos w=2u l=1u $ cascode, copy of XREFC
 * settling boost
 * The boost hangs on the reference, not on the held gate. It stops with rst, 1.5 us before az
 * falls, so the reference has recovered from the switching kick when the gate is sampled.
-* rst is high at idle, so the branch also passes the row select and the enable. Without the
-* select the boost ran whenever the source was on with no row selected, and the line keeper
-* cannot sink it.
+* rst is high at idle as well, so the branch also passes the row select and the enable. With
+* the source on and no row selected, the line keeper could not sink the boost.
 XBOOST boost ib_sf vdda vdda sg13_hv_pmos w=1u l=1.6u $ about 5.5 uA, short L for little gate charge to kick the reference
 XBRST boost_on rst_b boost vdda sg13_hv_pmos w=1u l=0.5u $ rated length, small drop at 5.5 uA
 XBSEL boost_sel sel_b boost_on vdda sg13_hv_pmos w=1u l=0.5u $ same as XBRST

@@ -31,16 +31,45 @@ These are runs of the bench on copies of the column with and without the two kee
 the tree before the amplifier's bias moved to 2 uA. The follower figure did not move with the bias
 (tt 1.2617 V and ss at 3.63 V without the keeper 1.6755 V on both trees).
 
-At ss_cold (VDDA 2.97 V) the line still climbs to 2.77 V before the select, which is safe only
-because VDDA is that low. While rst is high at idle the column source's boost runs as well, and
-the keeper would have to sink 6.5 uA, which its select cannot pass at that gate drive. Enabling
-the boost from the row select would leave it 1 uA, and this is open in signoff/pending.
-
 When sel_b falls at the start of a read, the select's gate kicked the small keeper node from the
 clamp level to about 0.2 V below ground, which forward-biased its drain junction. A 60 fF MIM
 capacitor on the node keeps it at 0.44 V or more (keeper_low_v of the line_high bench at tt,
 ss_cold, ff_hot and ff at -40 C), and the keeper's largest pair is then 1.29 V (row
 line_high_keeper_rating).
+
+## Boost on the row select
+
+With the keeper alone the line still climbed to 2.77 V before the select at ss_cold (VDDA
+2.97 V). rst is high at idle, so the column source's boost ran as soon as col_en was high, and
+the keeper would have had to sink 6.5 uA, which its select cannot pass at that gate drive. The
+boost branch now has a third series switch, XBSEL on sel_b, the same size as XBRST and XBEN, so
+the boost runs only while rst, col_en and sel are all high and the keeper sinks the 1 uA of the
+main branch alone. In a sequencer read sel and col_en rise together, so the boost still runs
+for the first microsecond of reset. sel_b is a port of csrc and of the drawn core, labelled on
+Metal3 at the lower edge of the column source next to rst_b.
+
+| line_high bench | ss_cold, boost on col_en | ss_cold, boost on sel | tt, boost on col_en | tt, boost on sel |
+|---|---|---|---|---|
+| line at the select (line_select) | 2.774 V | 1.708 V | 1.795 V | 1.588 V |
+| sf_stress_v | 1.327 V | 1.317 V | 1.262 V | 1.251 V |
+| keeper_stress_v | 1.292 V | 1.196 V | 1.251 V | 1.084 V |
+| keeper_low_v | 0.466 V | 0.467 V | 0.455 V | 0.457 V |
+| reset_shift_mv | -9.37 | -4.73 | -0.32 | -0.25 |
+
+Each column is one run of the line_high bench by signoff sim on the extracted core, the boost on
+col_en on the tree of commit 5205aaf and the boost on sel on the tree with XBSEL. At ss_cold the
+first dark read after the idle still has its reset level 4.7 mV off the second one. This has not
+been looked into.
+
+The read bench at tt on the tree with XBSEL gives a ratio of 10.405, read_time_us 6.207,
+sf_stress_v 1.250 V and 98.87 uW, where CI's run of commit 216bea3 gave 10.41, 6.207 us, 1.25 V
+and 98.87 uW, so the boost settles the line during reset as before. The core-alone cg bench
+(signoff run of signoff/column_core.toml on the tree with XBSEL) gives 190.06, 185.36 and
+193.09 uV/e- at tt, ss_cold and ff_hot, against 190.1, 185.3 and 192.8 uV/e- in that CI run.
+
+The floating node between XBSEL and XBEN cost the core benches their DC operating point. The
+design note on the operating point after failed source stepping gives the cause and the change
+to those benches.
 
 ## Tried and dropped
 
