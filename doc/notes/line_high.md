@@ -66,6 +66,7 @@ sf_stress_v 1.250 V and 98.87 uW, where CI's run of commit 216bea3 gave 10.41, 6
 and 98.87 uW, so the boost settles the line during reset as before. The core-alone cg bench
 (signoff run of signoff/column_core.toml on the tree with XBSEL) gives 190.06, 185.36 and
 193.09 uV/e- at tt, ss_cold and ff_hot, against 190.1, 185.3 and 192.8 uV/e- in that CI run.
+The noise bench at tt gives 1.816 e- rms (read_noise_e), against 1.811 e- rms in that CI run.
 
 The floating node between XBSEL and XBEN cost the core benches their DC operating point. The
 design note on the operating point after failed source stepping gives the cause and the change
