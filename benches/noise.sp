@@ -170,6 +170,9 @@ alter Lsn = 1e13
 alter Lsum = 1e13
 alter Lplate = 1e13
 
+* The default limit of 100 Newton iterations stopped gmin stepping at ss_cold, which fell back
+* to a transient operating point with amp railed.
+option itl1=1000
 op
 let sn_op = v(sn)
 let sum_op = v(sum)

@@ -45,3 +45,29 @@ accounts for part of the read ratio's excess has not been shown. For the co-simu
 the transient operating point at once stopped with timestep too small (optran 0 0 0 and 1 1 0),
 and with a supply ramp ngspice ended after the initial solution without a result. This is not
 solved.
+
+## gmin of 1e-15 S
+
+The drift scales with ngspice's gmin. With gmin set to 1e-15 S in the options of
+signoff/column.toml, the column benches keep their fallback start, but the drift is gone: the
+line_high bench at tt on the tree with XBSEL gives a dark_step_0_mv of 0.116 and a held_0_mv of
+-0.971, within 0.03 mV of the optran 0 0 0 copies above. The runs behave as if a conductance of
+the order of gmin stayed from each node to ground after the failed stepping. A sense node of
+0.84 fF at 0.8 V leaks 2 mV/us through 2.5e-12 S, which is what we saw.
+
+The read bench at tt changed most. The dark read is the first read after the fallback start, and
+the sense node's leak was the same in every read only once the column had settled, so the dark
+reference was off.
+
+| read bench, tt, tree with XBSEL | held_0_v | signal_100_v | signal_1000_v | ratio |
+|---|---|---|---|---|
+| default gmin (1e-12 S) | 0.0301 | 0.1416 | 1.469 | 10.405 |
+| gmin 1e-15 S | -0.0241 | 0.1467 | 1.508 | 10.280 |
+
+The noise bench reaches its operating points by gmin stepping and was not affected. Its
+operating point of the amplification phase did fail at ss_cold on the tree with XBSEL, under
+either gmin, and fell back to a transient operating point with amp at 2.92 V, which the bench
+rejects. With the Newton iteration limit of that one operating point raised from 100 to 1000
+(option itl1=1000) dynamic gmin stepping converges again: 1.899 e- per photo-electron at ss_cold
+with gmin at 1e-15 S (noise bench, tree with XBSEL), where the tree before XBSEL gave 1.899 e-
+without the change.
