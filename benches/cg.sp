@@ -9,7 +9,7 @@ dunlin column: conversion gain at the column line, 0 and 1000 e- through the tra
 * supplies, references and bias currents
 Vdda vdda 0 {vdd}
 Vrst vrst 0 1.1
-Vsfd vsfd 0 0.5
+Vsfd vsfd 0 0.7
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

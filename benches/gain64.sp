@@ -16,7 +16,7 @@ dunlin column: closed-loop gain at gain 64 from 0 and 50 e- reads
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
-Vsfd vsfd 0 0.5
+Vsfd vsfd 0 0.7
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

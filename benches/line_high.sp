@@ -12,7 +12,7 @@ dunlin column: two dark reads, the first after the column source has run with no
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
-Vsfd vsfd 0 0.5
+Vsfd vsfd 0 0.7
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

@@ -14,7 +14,7 @@ dunlin column: read noise at gain 64, .noise weighted by the double-sampling tra
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
-Vsfd vsfd 0 0.5
+Vsfd vsfd 0 0.7
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u
@@ -171,8 +171,8 @@ alter Lsum = 1e13
 alter Lplate = 1e13
 
 * The default limit of 100 Newton iterations stopped gmin stepping at ss_cold, which fell back
-* to a transient operating point with amp railed.
-option itl1=1000
+* to a transient operating point with amp railed. 1000 was enough with vsfd at 0.5 V, 5000 at 0.8 V.
+option itl1=5000
 op
 let sn_op = v(sn)
 let sum_op = v(sum)

@@ -10,7 +10,7 @@ dunlin column: reset-reset read at gain 1, offset referred to the pixel output
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
-Vsfd vsfd 0 0.5
+Vsfd vsfd 0 0.7
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

@@ -12,7 +12,7 @@ dunlin column: reads of 0, 100, 1000 and 0 e- at gain 8 after a power-up ramp of
 Vdda vdda 0 PWL(0 0 2u {vdd})
 Vddl vddl 0 PWL(0 0 4u 0 4.5u {vddl})
 Vrst vrst 0 1.1
-Vsfd vsfd 0 0.5
+Vsfd vsfd 0 0.7
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

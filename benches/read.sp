@@ -18,7 +18,7 @@ dunlin column: sequencer-driven reads of 0, 100 and 1000 e- at gain 8 from idle
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
-Vsfd vsfd 0 0.5
+Vsfd vsfd 0 0.7
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

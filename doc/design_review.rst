@@ -327,10 +327,16 @@ shows where it stands.
      - The noise bench converges by DC (next-stage leakage on the held outputs, the column
        source's held gate tied for the small-signal runs). The co-simulated benches still start
        from the fallback, because the sequencer's outputs are all low before its reset acts.
-       A power-up bench reads after the ramp and again later in the same run.
+       A power-up bench reads after the ramp and again later in the same run. The fallback
+       came after a failed gmin and source stepping, and the runs that followed leaked as if
+       through gmin from every node to ground, about 2 mV/us on the sense node. gmin is 1e-15 S
+       in signoff/column.toml, which removes the leak (design note on the operating point): the
+       read bench's ratio at tt went from 10.405 to 10.280 and its dark held output from +30
+       to -24 mV. The benches that drive the core directly start from a transient operating
+       point at once (optran).
      - powerup bench at every corner: powerup_ratio and powerup_dark_repeat rows (the dark read
-       after the ramp against a later one). bench_op stays in signoff/pending for the
-       co-simulated benches.
+       after the ramp against a later one). The co-simulated benches still start from the
+       fallback, which signoff prints as a note for each.
    * - Co-simulation: some variants of the read and gain64 benches stopped with "time reversal in
        Icarus Shim VPI", which voids a run. An output of the sequencer landing inside an analog
        step more than the d_cosim delay before its end forced a breakpoint that ngspice could
@@ -489,11 +495,13 @@ kick when its select opens, a VDDA ramp with VDDL absent) and for the amplifier'
        within its rating (1.33 to 1.38 V) only because the row's own select limits its source,
        and the first dark read after such an idle has its reset level 9.4 mV off.
      - medium
-     - Not fixed. Enabling the boost from the row select instead of col_en would leave the keeper
-       1 uA to sink (it then holds 1.71 V at ss_cold), and a sequencer read would not change. It
-       needs sel_b as a port of the drawn core.
-     - line_high bench at ss_cold (line_select printed); listed in signoff/pending
-       (line_keeper_low_vdda).
+     - The boost also passes the row select: a third series switch (XBSEL, gate on sel_b) in
+       the column source, with sel_b a new port of the drawn core. The keeper then sinks 1 uA,
+       and the line sits at 1.708 V before the select at ss_cold (2.774 V before), 1.588 V at
+       tt. The first dark read's reset level is still 4.7 mV off at ss_cold, the same with the
+       bench started from a transient operating point, so it is not the fallback leak (design
+       note on the line at VDDA). A sequencer read is unchanged: ratio 10.405 and 6.207 us at tt.
+     - line_high bench at ss_cold (line_select printed), on the tree with XBSEL.
    * - The keeper's node is pulled 0.17 to 0.27 V below ground when its select opens at the start
        of every read. Its drain junction is then forward biased by about 0.7 V and vsfd puts 1,000
        to 4,250 electrons into the node each read. The keeper's own pairs (1.27 to 1.37 V) were

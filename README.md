@@ -146,7 +146,7 @@ the previous read has ended).
 | vdda, vss | supply | 3.3 V, 0 | analog supply and ground |
 | vddl | supply | 1.2 V | level-shifter input side |
 | pd | inout | | photodiode node, driven by the bench charge model |
-| vrst, vsfd | input | 1.1 V, 0.5 V | reset drain and follower drain references |
+| vrst, vsfd | input | 1.1 V, 0.7 V | reset drain and follower drain references |
 | ib_sf, ib_cas, ib_ota | input | 1, 1, 2 uA | bias currents drawn out of the pins by the bench |
 | rst, tx, iso, sel, col_en, az, shr_b, shr_t, shs_b, shs_t | input | vddl logic | sequencer pulses |
 | g0 to g5 | input | vddl logic, static | feedback code, gain 64/(1 + code) |
