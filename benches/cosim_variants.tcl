@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here measure]
 package require measure
+package require runs
 
 if {[llength $argv] != 2} {
     puts stderr "usage: cosim_variants.tcl RUN_FOLDER DOCUMENT"
@@ -74,77 +75,26 @@ proc Name {variant} {
     return [format "%s_code%d_%de" $bench $code $charge]
 }
 
-proc Launch {index} {
-    global variants runs signoff config corner output started running
-    lassign [lindex $variants $index] bench code charge
-    set folder [file join $runs [Name [lindex $variants $index]]]
-    set command [list $signoff sim $config $bench --corner $corner -j 1 \
-                     --at code=$code --at charge=$charge --out $folder]
-    set output($index) ""
-    set started($index) [clock seconds]
-    if {[catch {open |[concat $command [list 2>@1]] r} channel]} {
-        set output($index) $channel
-        Finish $index
-        return
-    }
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list Collect $index $channel]
-    incr running
-    puts "started [Name [lindex $variants $index]]"
+set jobs {}
+foreach variant $variants {
+    lassign $variant bench code charge
+    lappend jobs [list [Name $variant] [list $signoff sim $config $bench --corner $corner -j 1 \
+                                            --at code=$code --at charge=$charge \
+                                            --out [file join $runs [Name $variant]]]]
 }
-
-proc Collect {index channel} {
-    global output running
-    append output($index) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    catch {close $channel}
-    incr running -1
-    Finish $index
-}
-
-proc Finish {index} {
-    global variants runs output started minutes next parallel running finished
-    set minutes($index) [expr {([clock seconds] - $started($index)) / 60.0}]
-    set name [Name [lindex $variants $index]]
-    file mkdir $runs
-    set log [open [file join $runs $name.log] w]
-    puts -nonewline $log $output($index)
-    close $log
-    puts [format "finished %s after %.1f min" $name $minutes($index)]
-    while {$running < $parallel && $next < [llength $variants]} {
-        Launch $next
-        incr next
-    }
-    if {$running == 0 && $next >= [llength $variants]} {
-        set finished 1
-    }
-}
-
-file mkdir $runs
-set running 0
-set next 0
 set begun [clock seconds]
-while {$running < $parallel && $next < [llength $variants]} {
-    Launch $next
-    incr next
-}
-if {$running > 0} {
-    vwait finished
-}
+set results [runs::pool $jobs $parallel $runs]
 set total_minutes [expr {([clock seconds] - $begun) / 60.0}]
 
 # Outcome of each run: completed, voided (with the first offending line) or not made
 
 proc Outcome {index} {
-    global variants runs void_patterns output
+    global variants runs void_patterns results
     lassign [lindex $variants $index] bench code charge
     set folder [file join $runs [Name [lindex $variants $index]]]
     set logs [glob -nocomplain -directory [file join $folder spec $bench] */run.log]
     if {[llength $logs] != 1} {
-        set lines [split [string trim $output($index)] \n]
+        set lines [split [string trim [dict get $results [Name [lindex $variants $index]] output]] \n]
         return [list "not made" [lindex $lines end] ""]
     }
     set run [file dirname [lindex $logs 0]]
@@ -198,7 +148,7 @@ foreach variant $variants {
     lassign $variant bench code charge
     lassign [Outcome $index] status detail run
     set gain [expr {64.0 / (1 + $code)}]
-    set time [format %.1f $minutes($index)]
+    set time [format %.1f [dict get $results [Name $variant] minutes]]
     set what "$bench at code $code and $charge e-"
     switch $status {
         completed {
@@ -266,14 +216,6 @@ foreach variant $variants {
 
 # Document
 
-proc Table {header rows} {
-    set lines [list "| [join $header { | }] |"]
-    lappend lines "|[string repeat {---|} [llength $header]]"
-    foreach row $rows {
-        lappend lines "| [join $row { | }] |"
-    }
-    return [join $lines \n]
-}
 
 set text [string trim [subst {
 # Co-simulation variants of the read and gain64 benches
@@ -293,11 +235,11 @@ their two clocks. The first row of each table is the bench as it is signed off.
 
 ## Read bench
 
-[Table {code gain "charge (e-)" run "last read, dark-subtracted (V)" ratio "read time (us)" "follower pair (V)" "power (uW)" "run time (min)"} $read_rows]
+[runs::table {code gain "charge (e-)" run "last read, dark-subtracted (V)" ratio "read time (us)" "follower pair (V)" "power (uW)" "run time (min)"} $read_rows]
 
 ## Gain64 bench
 
-[Table {code gain "charge (e-)" run "held signal (V)" "line signal (mV)" "closed-loop gain" "error against 64/(1 + code) (%)" "run time (min)"} $gain_rows]
+[runs::table {code gain "charge (e-)" run "held signal (V)" "line signal (mV)" "closed-loop gain" "error against 64/(1 + code) (%)" "run time (min)"} $gain_rows]
 
 ## Failures
 

@@ -8,6 +8,9 @@ if {[llength $argv] != 2} {
 }
 lassign $argv runs document
 
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] measure]
+package require runs
+
 set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 set parallel 3
 set generator benches/crossings/crossings.tcl
@@ -196,76 +199,31 @@ proc CaseName {case} {
 
 # Runs, at most $parallel at a time
 
-proc Launch {index} {
-    global cases runs configs config_errors signoff output running
-    lassign [lindex $cases $index] block key bench crossing
-    set name [CaseName [lindex $cases $index]]
-    set folder [file join $runs cases $name]
-    set output($index) ""
+set jobs {}
+foreach case $cases {
+    lassign $case block key bench crossing
+    set name [CaseName $case]
     if {[dict exists $config_errors $key]} {
-        set output($index) "SIGNOFF ERROR: generated configuration: [dict get $config_errors $key]"
-        Finish $index
-        return
+        lappend jobs [list $name {} \
+                          "SIGNOFF ERROR: generated configuration: [dict get $config_errors $key]"]
+        continue
     }
-    set command [list /usr/bin/time -f "%U %S" -o $folder.time \
-                     $signoff sim [dict get $configs $key] $bench --corner $crossing -j 1 --out $folder]
-    if {[catch {open |[concat $command [list 2>@1]] r} channel]} {
-        set output($index) "SIGNOFF ERROR: $channel"
-        Finish $index
-        return
-    }
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list Collect $index $channel]
-    incr running
-    puts "started $name"
+    set folder [file join $runs cases $name]
+    lappend jobs [list $name [list /usr/bin/time -f "%U %S" -o $folder.time \
+                                  $signoff sim [dict get $configs $key] $bench --corner $crossing \
+                                  -j 1 --out $folder]]
 }
-
-# signoff sim exits 1 when a row is missed as well as when a run fails, so the exit code is not kept
-proc Collect {index channel} {
-    global output running
-    append output($index) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    catch {close $channel}
-    incr running -1
-    Finish $index
-}
-
-proc Finish {index} {
-    global cases runs output next parallel running finished
-    set name [CaseName [lindex $cases $index]]
-    WriteText [file join $runs cases $name.log] $output($index)
-    puts "finished $name"
-    while {$running < $parallel && $next < [llength $cases]} {
-        Launch $next
-        incr next
-    }
-    if {$running == 0 && $next >= [llength $cases]} {
-        set finished 1
-    }
-}
-
 set begun [clock seconds]
 set stamp [clock format $begun -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-set running 0
-set next 0
-while {$running < $parallel && $next < [llength $cases]} {
-    Launch $next
-    incr next
-}
-if {!([info exists finished] && $running == 0)} {
-    vwait finished
-}
+set outputs [runs::pool $jobs $parallel [file join $runs cases]]
 set wall_minutes [expr {([clock seconds] - $begun) / 60.0}]
 
 # What signoff printed: the bench's line of figures, or its reason for failing, and its row lines
 
 proc Printed {index} {
-    global cases output
+    global cases outputs
     lassign [lindex $cases $index] block key bench crossing
-    set lines [split [string trim $output($index)] \n]
+    set lines [split [string trim [dict get $outputs [CaseName [lindex $cases $index]] output]] \n]
     set figures ""
     set reason ""
     set summary [lsearch -inline -regexp $lines "^$bench $crossing: "]
@@ -343,14 +301,6 @@ foreach case $cases {
 
 # Document
 
-proc Table {header rows} {
-    set lines [list "| [join $header { | }] |"]
-    lappend lines "|[string repeat {---|} [llength $header]]"
-    foreach row $rows {
-        lappend lines "| [join $row { | }] |"
-    }
-    return [join $lines \n]
-}
 
 set crossing_rows [lmap crossing $crossings {lrange $crossing 0 6}]
 set block_rows {}
@@ -377,7 +327,7 @@ foreach block $blocks {
         }
         lappend lines $line
     }
-    append figure_text "\n\n### $bench\n\n" [Table [concat figure $columns] $lines]
+    append figure_text "\n\n### $bench\n\n" [runs::table [concat figure $columns] $lines]
 }
 
 set cpu_line [format "The %d runs took %.1f minutes of wall time, %d at a time" \
@@ -408,11 +358,11 @@ None of this is a sign-off, and the runs are not part of CI.
 
 ## Crossings
 
-[Table {crossing process passives "VDDA (V)" "VDDL (V)" "temperature (C)" meaning} $crossing_rows]
+[runs::table {crossing process passives "VDDA (V)" "VDDL (V)" "temperature (C)" meaning} $crossing_rows]
 
 ## Blocks and their benches
 
-[Table {block bench "taken from" covers crossings} $block_rows]
+[runs::table {block bench "taken from" covers crossings} $block_rows]
 
 The cg and stability benches have no VDDL supply, so at vddl_low they run at tt with VDDA at
 3.63 V. The gain64 bench is not run at vddl_low, where the powerup bench stands for the whole
@@ -432,7 +382,7 @@ crossing.
 
 ## Results
 
-[Table {block bench crossing run "signoff's verdict" "CPU (s)"} $results]
+[runs::table {block bench crossing run "signoff's verdict" "CPU (s)"} $results]
 
 $cpu_line
 

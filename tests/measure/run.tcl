@@ -561,5 +561,56 @@ test post_missing_input_fails {
     }
 }
 
+# Parallel runs of the record generators
+
+package require runs 1.0
+
+proc ReadFile {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test runs_pool_outputs_and_logs {
+    set folder [file join [pwd] build tests runs]
+    file delete -force $folder
+    set jobs [list \
+        [list first [list sh -c "sleep 0.3; echo one"]] \
+        [list second [list sh -c "echo two; exit 3"]] \
+        [list kept {} "text kept"] \
+        [list third [list sh -c "echo three >&2"]]]
+    set results [runs::pool $jobs 2 $folder]
+    same [lsort [dict keys $results]] {first kept second third}
+    same [string trim [dict get $results first output]] one
+    same [string trim [dict get $results second output]] two
+    same [dict get $results kept output] "text kept"
+    same [string trim [dict get $results third output]] three
+    same [string trim [ReadFile [file join $folder first.log]]] one
+    same [ReadFile [file join $folder kept.log]] "text kept"
+    if {[dict get $results first minutes] < 0} {
+        error "negative run time"
+    }
+}
+
+test runs_pool_unstartable_command {
+    set folder [file join [pwd] build tests runs_bad]
+    set results [runs::pool [list [list missing [list /no/such/tool x]]] 1 $folder]
+    if {![string match "cannot start /no/such/tool*" [dict get $results missing output]]} {
+        error "got \"[dict get $results missing output]\""
+    }
+}
+
+test runs_pool_bad_input {
+    set folder [file join [pwd] build tests runs_bad]
+    raises {runs::pool [list [list a {sh -c true}]] 0 $folder} "*positive integer*"
+    raises {runs::pool [list [list a {sh -c true}] [list a {sh -c true}]] 1 $folder} "*unique*"
+    raises {runs::pool [list [list "" {sh -c true}]] 1 $folder} "*unique*"
+}
+
+test runs_table {
+    same [runs::table {a b} {{1 2} {3 4}}] "| a | b |\n|---|---|\n| 1 | 2 |\n| 3 | 4 |"
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
