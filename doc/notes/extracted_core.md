@@ -56,9 +56,10 @@ The read ratio is not met. In the column's read bench at tt the 100 e- read is a
 tenth of the 1000 e- read (ratio 10.41). The shortfall is already there while tx is high, when the
 sense node and the photodiode node are one node lifted to about 1.5 V: 100 e- move it by 9.16 mV
 and 1000 e- by 94.7 mV (ratio 10.34). The follower is off then, with its gate 0.05 to 0.14 V above
-its source and n-well, where its gate capacitance changes fastest with voltage. The core-alone cg
-bench, with four reads (dark, 100 e-, 1000 e-, dark) and the last one as the dark reference, gives
-a smaller error.
+its source and n-well, but its gate capacitance is not the cause. The charge is lost before the
+transfer, through the coupling between the photodiode node and the sense node (design note on the
+read ratio). The core-alone cg bench, with four reads (dark, 100 e-, 1000 e-, dark) and the last one
+as the dark reference, gives a smaller error.
 
 | core-alone reads, tx fall | tt | ff_hot |
 |---|---|---|

@@ -1,0 +1,110 @@
+# Read ratio: the photodiode node's swing on the sense node
+
+The read bench takes three sequencer-driven reads (0, 100 and 1000 e-) at gain 8, and the
+dark-subtracted held outputs must be in a ratio of 10 within 2 %. On the extracted core the 100 e-
+read comes out about 4 % short of a tenth of the 1000 e- read: 10.410, 10.247 and 10.360 at tt,
+ss_cold and ff_hot (powerup bench 10.278, 10.267 and 10.224). The row is still open.
+
+## Cause
+
+The charge is lost before the transfer, through the capacitance between the photodiode node and
+the sense node (C_ps). The extraction gives 10.35 aF of Metal1 coupling between the pd contact and
+the sense node strap, and XTX adds a little of its own.
+
+After the shutter the bench photodiode is empty and its node (pd) floats at about 0.41 V, 0.26 V
+above the pinning level. Above the pinning level the store adds almost nothing, so pd is only the
+drawn XTX source junction and its wiring, about 0.23 fF, and every electron lowers it by 0.7 mV.
+Once pd reaches the pinning level (about 370 e- at tt) the store's 2 fF takes the rest and pd hardly
+moves. The sense node is then reset with pd already lowered by the signal, so vrst puts C_ps times
+that swing onto the sense node, and when tx merges the two nodes this charge cancels part of the
+signal:
+
+| read | pd swing before the read | lost through 10.35 aF | share |
+|---|---|---|---|
+| 100 e- | 70 mV | 4.5 e- | 4.5 % |
+| 1000 e- | 0.31 V, stopped at the pinning level | 20 e- | 2.0 % |
+
+Small signals lose a fixed share and large ones only what the swing down to the pinning level
+costs, so the ratio comes out near (1 - 0.020) / (1 - 0.045) times 10, about 10.26, before XTX's
+own share. Note that a real pinned photodiode moves much less with its charge than this node does.
+The bench store holds only cmin (0.01 fF) above the pinning level, so the drawn junction carries the
+whole swing. We keep the bench model, because the drawn core should work with a diode whose node
+can swing.
+
+## How it was found
+
+Two decks outside the tree were used, both on the extracted core at tt: the core alone with ideal
+row controls through 1 kOhm, and the whole column with the sequencer's windows as PWL sources
+instead of the co-simulated sequencer. The second reproduces the read bench (10.32 on the sense
+node, against 10.29 in the read bench). They took 0.5 and 3 to 5 minutes for three to eight reads.
+
+- The follower is not the cause. With its source and n-well at 1.426 V and its drain at 0.5 V, its
+  gate capacitance (operating point, extracted geometry) is 15.8 aF at a gate of 1.42 V and 17.3 aF
+  at 1.56 V. With the gate above the n-well the surface is depleted, and the change over the whole
+  transfer is 0.1 % of the merged node (about 1.7 fF).
+- Through the photodiode, the merged node (sense node and pd while tx is high) moved 90.3, 91.0,
+  91.0, 91.4, 92.9 and 94.7 uV/e for 25, 50, 100, 200, 500 and 1000 e- (whole-column deck). The same
+  charges put straight on the merged node while tx was high moved it by 97.4 and 97.2 uV/e at 100
+  and 1000 e-, and the line then gave a ratio of 9.95. So everything from the merged node on is
+  linear, and the loss is in the charge that reaches it: 6.6 % of 100 e- and 2.6 % of 1000 e-.
+- Exposing after rst falls, with the sense node floating, left the merged node without the loss
+  (core-alone deck). The reset sample then sees the coupling instead, so the double-sampled step
+  keeps the error, and the order of exposure and reset does not help.
+- Deleting the 10.35 aF capacitor between pd and sn from a copy of the extraction brought the
+  whole-column deck from 10.32 to 10.01 at the line.
+- With the row selected throughout, the core-alone deck gave 10.02. The photodiode there is left
+  near 0.48 V and reaches the pinning level only near 475 e-, so the large read loses more and the
+  two shares nearly match. This is why the core-alone cg bench showed a smaller error.
+
+## Attempts
+
+Each attempt changes only the pixel's drawing in layout/column_core.py (coordinates below are the
+pixel's own); DRC and LVS of signoff/column_core.toml pass on each (signoff run --only drc,lvs).
+The figures are from the column's benches on this tree with the attempt's drawing, extracted core,
+other cells from their schematics. The dark step is the line's move between the two samples of the
+dark read, which must stay within about 10 mV to keep gain 64 off its limits.
+
+| drawing | pd to sn | pd to tx | sn to the shield | read ratio tt | ss_cold | ff_hot | dark step tt | 1000 e- signal tt |
+|---|---|---|---|---|---|---|---|---|
+| as drawn | 10.35 aF | 6.3 aF | | 10.410 | 10.247 | 10.360 | -3.1 mV | 1.4887 V |
+| 1: tx strap over the gate | not extracted | 44.1 aF | 55.5 aF | 10.012 | | | -17.9 mV | 1.4709 V |
+| 2: shield on vsfd | 3.1 aF | 3.5 aF | 64.7 aF | 10.171 | 10.024 | 10.111 | -0.4 mV | 1.4150 V |
+| 3: shield on the follower's source | 3.1 aF | 2.9 aF | 99.3 aF | 7.685 | | | +31.1 mV | 1.5328 V |
+
+1. The Metal1 strap that brings tx to its gate contact was carried on over the gate, from y -0.09
+   to 0.6 um, between the pd contact and the sense node strap. The coupling between pd and sn
+   dropped below what the extraction reports, and the ratio came to 10.012 at tt. But pd to tx
+   rose from 6.3 to 44 aF and sn to tx from 15 to 55 aF, and the dark step moved from -3.1 to
+   -17.9 mV, which rails the amplifier at gain 64. Dropped. Narrower straps kept 25 to 32 aF to pd
+   (one gave 10.15 in the whole-column deck) and were not run further.
+2. A Metal1 shield on vsfd, a static node, in the same gap: a strip from (0.49, 0.1) to
+   (0.75, 1.1) and a tab from (0.15, 0.9) to (0.55, 1.7) with a Via1 at (0.35, 1.5) onto the vsfd
+   Metal2. It leaves 3.1 aF between pd and sn, and pd to tx falls to 3.5 aF. The read ratio is
+   10.171, 10.024 and 10.111 at tt, ss_cold and ff_hot, and the dark step stays small (-0.4, -1.3
+   and -1.9 mV). The follower's largest pair stays at 1.250, 1.309 and 1.223 V. But the shield adds
+   about 50 aF between the sense node and vsfd, which is not bootstrapped, so the 1000 e- signal
+   drops 5 % at tt, and read noise per electron rises by about as much. The gain64 bench at ff_hot
+   then gave -5.48 % against -0.36 % on the drawing as it is (gain64_accuracy, within 3 %), with the
+   dark held output at gain 64 moved from 0.261 to 0.098 V; at tt it gave +1.21 %. Dropped for
+   gain 64 and for the lost conversion gain. Why gain 64 moved at ff_hot was not looked into: the
+   line's 50 e- step changed by only 2 %, so the amplifier's gain at the lower output level is the
+   first suspect.
+3. The same kind of shield on the follower's source, the n-well tie strap carried down the gap from
+   (0.43, 2.5) to y 0.1, so that the coupling to the sense node is bootstrapped after the transfer.
+   But pd then couples to the line by 39 aF, and the line moves from the idle clamp (0.5 V) to the
+   reset level between the shutter and the transfer. The read's transfer then moved charge in the
+   dark: a dark step of +31 mV at the line and a ratio of 7.685 at tt. Dropped.
+
+The same runs show what a fix must hold to: pd may couple to no node that moves between the shutter
+and the transfer (tx, the line), and not much more to the sense node, so a shield must sit on a
+static node and stay clear of the sense node strap. In attempt 2 moving the strip by 0.08 to
+0.14 um changed the coupling to the sense node by less than 12 aF (extraction only).
+
+## Tried and dropped
+
+- Raising vrst within the follower's rating: the empty pd level follows vrst, but moving the point
+  where pd reaches the pinning level from 370 to beyond 1000 e- would take pd 0.7 V above the pinning
+  level, which the rating does not leave. Not run.
+- Keeping the line with the follower during the transfer (the boost left on) or moving it in the
+  follower's C-V curve: the follower's gate capacitance changes by 1.5 aF over the transfer, so
+  these cannot mend the ratio. Not run.
