@@ -26,10 +26,9 @@ signal:
 
 Small signals lose a fixed share and large ones only what the swing down to the pinning level
 costs, so the ratio comes out near (1 - 0.020) / (1 - 0.045) times 10, about 10.26, before XTX's
-own share. Note that a real pinned photodiode moves much less with its charge than this node does.
-The bench store holds only cmin (0.01 fF) above the pinning level, so the drawn junction carries the
-whole swing. We keep the bench model, because the drawn core should work with a diode whose node
-can swing.
+own share. The bench store holds only cmin (0.01 fF) above the pinning level, so the drawn junction
+carries the whole swing. We keep the bench model, because the drawn core should work with a diode
+whose node can swing.
 
 ## How it was found
 
@@ -67,7 +66,7 @@ dark read, which must stay within about 10 mV to keep gain 64 off its limits.
 | drawing | pd to sn | pd to tx | sn to the shield | read ratio tt | ss_cold | ff_hot | dark step tt | 1000 e- signal tt |
 |---|---|---|---|---|---|---|---|---|
 | as drawn | 10.35 aF | 6.3 aF | | 10.410 | 10.247 | 10.360 | -3.1 mV | 1.4887 V |
-| 1: tx strap over the gate | not extracted | 44.1 aF | 55.5 aF | 10.012 | | | -17.9 mV | 1.4709 V |
+| 1: tx strap over the gate | none extracted | 44.1 aF | 55.5 aF | 10.012 | | | -17.9 mV | 1.4709 V |
 | 2: shield on vsfd | 3.1 aF | 3.5 aF | 64.7 aF | 10.171 | 10.024 | 10.111 | -0.4 mV | 1.4150 V |
 | 3: shield on the follower's source | 3.1 aF | 2.9 aF | 99.3 aF | 7.685 | | | +31.1 mV | 1.5328 V |
 
@@ -75,7 +74,8 @@ dark read, which must stay within about 10 mV to keep gain 64 off its limits.
    to 0.6 um, between the pd contact and the sense node strap. The coupling between pd and sn
    dropped below what the extraction reports, and the ratio came to 10.012 at tt. But pd to tx
    rose from 6.3 to 44 aF and sn to tx from 15 to 55 aF, and the dark step moved from -3.1 to
-   -17.9 mV, which rails the amplifier at gain 64. Dropped. Narrower straps kept 25 to 32 aF to pd
+   -17.9 mV, where a slow tx fall already took the amplifier to its limit at gain 64 (design note
+   on the extracted core). Dropped. Narrower straps kept 25 to 32 aF to pd
    (one gave 10.15 in the whole-column deck) and were not run further.
 2. A Metal1 shield on vsfd, a static node, in the same gap: a strip from (0.49, 0.1) to
    (0.75, 1.1) and a tab from (0.15, 0.9) to (0.55, 1.7) with a Via1 at (0.35, 1.5) onto the vsfd
@@ -85,7 +85,8 @@ dark read, which must stay within about 10 mV to keep gain 64 off its limits.
    about 50 aF between the sense node and vsfd, which is not bootstrapped, so the 1000 e- signal
    drops 5 % at tt, and read noise per electron rises by about as much. The gain64 bench at ff_hot
    then gave -5.48 % against -0.36 % on the drawing as it is (gain64_accuracy, within 3 %), with the
-   dark held output at gain 64 moved from 0.261 to 0.098 V; at tt it gave +1.21 %. Dropped for
+   dark held output at gain 64 moved from 0.261 to 0.098 V. At tt it gave +1.21 %, as the drawing
+   as it is (+1.22 %). Dropped for
    gain 64 and for the lost conversion gain. Why gain 64 moved at ff_hot was not looked into: the
    line's 50 e- step changed by only 2 %, so the amplifier's gain at the lower output level is the
    first suspect.
@@ -95,9 +96,10 @@ dark read, which must stay within about 10 mV to keep gain 64 off its limits.
    reset level between the shutter and the transfer. The read's transfer then moved charge in the
    dark: a dark step of +31 mV at the line and a ratio of 7.685 at tt. Dropped.
 
-The same runs show what a fix must hold to: pd may couple to no node that moves between the shutter
-and the transfer (tx, the line), and not much more to the sense node, so a shield must sit on a
-static node and stay clear of the sense node strap. In attempt 2 moving the strip by 0.08 to
+The same runs show what a fix must hold to. pd must not gain coupling to tx or to a node that
+moves between the shutter and the transfer (the line), and the sense node must not gain much
+capacitance that the follower does not bootstrap, so a shield must sit on a static node and stay
+clear of the sense node strap. In attempt 2 moving the strip by 0.08 to
 0.14 um changed the coupling to the sense node by less than 12 aF (extraction only).
 
 ## Tried and dropped
@@ -105,6 +107,11 @@ static node and stay clear of the sense node strap. In attempt 2 moving the stri
 - Raising vrst within the follower's rating: the empty pd level follows vrst, but moving the point
   where pd reaches the pinning level from 370 to beyond 1000 e- would take pd 0.7 V above the pinning
   level, which the rating does not leave. Not run.
-- Keeping the line with the follower during the transfer (the boost left on) or moving it in the
-  follower's C-V curve: the follower's gate capacitance changes by 1.5 aF over the transfer, so
-  these cannot mend the ratio. Not run.
+- The column source's boost kept on while tx is high, so that the line follows the lift and the
+  follower's gate sits elsewhere on its C-V curve: 10.372 at tt, and the follower's source-drain
+  pair reached 1.68 V against its 1.5 V rating (read bench on a copy of the tree with a behavioural
+  enable, not a design). This fits the cause: the follower's gate capacitance changes by only
+  1.5 aF over the transfer.
+- A slower tx fall and tx high at 1.1 V from a reference are in the design note on the extracted
+  core. Both leave pd at another level after the transfer, which moves the point where it reaches
+  the pinning level, and both were dropped for the pedestal and for a dead zone.
