@@ -70,26 +70,25 @@ dark read, which must stay within about 10 mV to keep gain 64 off its limits.
 | 2: shield on vsfd | 3.1 aF | 3.5 aF | 64.7 aF | 10.171 | 10.024 | 10.111 | -0.4 mV | 1.4150 V |
 | 3: shield on the follower's source | 3.1 aF | 2.9 aF | 99.3 aF | 7.685 | | | +31.1 mV | 1.5328 V |
 
-1. The Metal1 strap that brings tx to its gate contact was carried on over the gate, from y -0.09
-   to 0.6 um, between the pd contact and the sense node strap. The coupling between pd and sn
-   dropped below what the extraction reports, and the ratio came to 10.012 at tt. But pd to tx
-   rose from 6.3 to 44 aF and sn to tx from 15 to 55 aF, and the dark step moved from -3.1 to
-   -17.9 mV, where a slow tx fall already took the amplifier to its limit at gain 64 (design note
-   on the extracted core). Dropped. Narrower straps kept 25 to 32 aF to pd
-   (one gave 10.15 in the whole-column deck) and were not run further.
-2. A Metal1 shield on vsfd, a static node, in the same gap: a strip from (0.49, 0.1) to
-   (0.75, 1.1) and a tab from (0.15, 0.9) to (0.55, 1.7) with a Via1 at (0.35, 1.5) onto the vsfd
-   Metal2. It leaves 3.1 aF between pd and sn, and pd to tx falls to 3.5 aF. The read ratio is
-   10.171, 10.024 and 10.111 at tt, ss_cold and ff_hot, and the dark step stays small (-0.4, -1.3
-   and -1.9 mV). The follower's largest pair stays at 1.250, 1.309 and 1.223 V. But the shield adds
-   about 50 aF between the sense node and vsfd, which is not bootstrapped, so the 1000 e- signal
-   drops 5 % at tt, and read noise per electron rises by about as much. The gain64 bench at ff_hot
-   then gave -5.48 % against -0.36 % on the drawing as it is (gain64_accuracy, within 3 %), with the
-   dark held output at gain 64 moved from 0.261 to 0.098 V. At tt it gave +1.21 %, as the drawing
-   as it is (+1.22 %). Dropped for
-   gain 64 and for the lost conversion gain. Why gain 64 moved at ff_hot was not looked into: the
-   line's 50 e- step changed by only 2 %, so the amplifier's gain at the lower output level is the
-   first suspect.
+1. The Metal1 strap that brings tx to its gate contact was carried on over the gate, from y -0.09 to
+   0.6 um, between the pd contact and the sense node strap. The coupling between pd and sn dropped
+   below what the extraction reports, and the ratio came to 10.012 at tt. But pd to tx rose from 6.3
+   to 44 aF and sn to tx from 15 to 55 aF, and the dark step moved from -3.1 to -17.9 mV, where a
+   slow tx fall already took the amplifier to its limit at gain 64 (design note on the extracted
+   core). Dropped. Narrower straps kept 25 to 32 aF to pd (one gave 10.15 in the whole-column deck)
+   and were not run further.
+2. A Metal1 shield on vsfd, a static node, in the same gap: a strip from (0.49, 0.1) to (0.75, 1.1)
+   and a tab from (0.15, 0.9) to (0.55, 1.7) with a Via1 at (0.35, 1.5) onto the vsfd Metal2. It
+   leaves 3.1 aF between pd and sn, and pd to tx falls to 3.5 aF. The read ratio is 10.171, 10.024
+   and 10.111 at tt, ss_cold and ff_hot, and the dark step stays small (-0.4, -1.3 and -1.9 mV). The
+   follower's largest pair stays at 1.250, 1.309 and 1.223 V. But the shield adds about 50 aF
+   between the sense node and vsfd, which is not bootstrapped, so the 1000 e- signal drops 5 % at
+   tt, and read noise per electron rises by about as much. The gain64 bench at ff_hot then gave
+   -5.48 % against -0.36 % on the drawing as it is (gain64_accuracy, within 3 %), with the dark held
+   output at gain 64 moved from 0.261 to 0.098 V. At tt it gave +1.21 %, as the drawing as it is
+   (+1.22 %). Dropped for gain 64 and for the lost conversion gain. Why gain 64 moved at ff_hot was
+   not looked into: the line's 50 e- step changed by only 2 %, so the amplifier's gain at the lower
+   output level is the first suspect.
 3. The same kind of shield on the follower's source, the n-well tie strap carried down the gap from
    (0.43, 2.5) to y 0.1, so that the coupling to the sense node is bootstrapped after the transfer.
    But pd then couples to the line by 39 aF, and the line moves from the idle clamp (0.5 V) to the
