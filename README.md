@@ -111,13 +111,13 @@ netlist.
 | pixel | cells/pixel.spice | sg13_lv PMOS follower 0.3/0.13 um in its own n-well with its drain on vsfd, sg13_hv tx 0.3/0.6 um and rst 0.3/0.45 um, floating diffusion of 0.25 um2, NMOS select 1/0.45 um |
 | other rows | cells/pixel_rows.spice | 1023 off select devices and followers, 1.2 pF of line |
 | line keeper | cells/column.spice | a dummy row selected whenever the column's row is not, follower gate on vrst, so the line never rises to VDDA; 60 fF on its node against the select's kick |
-| column source | cells/csrc.spice | cascoded PMOS mirror, 1 uA from ib_sf = 1 uA, a 5.5 uA boost while rst is high, mirror gate held on a MIM capacitor while az is low, steered into vsfd while disabled, line clamped to vsfd |
+| column source | cells/csrc.spice | cascoded PMOS mirror, 1 uA from ib_sf = 1 uA, a 5.5 uA boost while rst, col_en and the row select are high, mirror gate held on a MIM capacitor while az is low, steered into vsfd while disabled, line clamped to vsfd |
 | amplifier | cells/ota.spice | cascoded common source with two-level cascodes, 20 uA branch from ib_ota = 2 uA, NMOS reset switch (a cell of its own) with a half-size dummy |
 | gain array | cells/gain_array.spice | input switch opened by iso, a 0.95 pF MIM load on the input plate, 64 unit MIM caps in, 1 + 63 switched units in feedback, gain 64/(1 + code), deselected banks tied to amp, a 0.5 pF load on amp during reset |
 | double sampling | cells/cds.spice | two 0.22 pF MIM caps, top-plate transmission gates, bottom-plate switches to ground |
 | level shifter | cells/level_shift.spice | cross-coupled, MIM caps that make it power up with its output low, edges of a few ns |
 | sequencer | rtl/sequencer.sv | 7-bit counter and registered window compares from a 10 MHz clock, 65 clocks a read; while idle, tx follows the shutter input (the row's electronic shutter) |
-| drawn core | layout/column_core.py | pixel, column source and amplifier as one cell, matched rows with dummies, the amplifier's output and summing buses at the two ends of its input row, every port labelled on metal |
+| drawn core | layout/column_core.py | pixel, column source and amplifier as one cell, matched rows with dummies, the amplifier's output and summing buses at the two ends of its input row, every port labelled on metal (sel_b included, for the boost's select switch) |
 
 ## Read timing
 
@@ -126,7 +126,7 @@ Clocks of 100 ns from the start pulse; each pulse is high over the window given.
 | signal | high from | to | note |
 |---|---|---|---|
 | sel, col_en | 0 | 65 | row selected, column source on |
-| rst | idle | 10 | the boost runs while rst is high |
+| rst | idle | 10 | the column source's boost runs while rst is high and the row is selected |
 | az | idle | 25 | amplifier reset; the column source's mirror gate is held from here on |
 | shr_t, shr_b | 26, idle | 41, 40 | reset sample taken when shr_b falls at 40 |
 | iso | 41 | 47 | input capacitor parted from the line |
@@ -163,6 +163,11 @@ with its Icarus co-simulation (d_cosim), Icarus Verilog, OpenVAF (for the bench 
 Verilog-A charge store), KLayout with the kit's PCells (for the drawn core), tclsh and make, and the
 kit under `$PDK_ROOT/ihp-sg13g2`. The plots and the follower sweep use gnuplot, which CI does not
 need.
+
+The co-simulated benches find no DC operating point, because the sequencer's outputs are all low
+before its reset acts, and ngspice starts them from its transient fallback. After the failed
+stepping that comes before it, the runs leaked as if through gmin from every node to ground, so
+signoff/column.toml sets gmin to 1e-15 S (design note on the operating point).
 
 ## Use
 

@@ -114,3 +114,16 @@ clear of the sense node strap. In attempt 2 moving the strip by 0.08 to
 - A slower tx fall and tx high at 1.1 V from a reference are in the design note on the extracted
   core. Both leave pd at another level after the transfer, which moves the point where it reaches
   the pinning level, and both were dropped for the pedestal and for a dead zone.
+
+## After the fallback leak was removed
+
+The attempts above ran with ngspice's default gmin, which left a leak of about 2 mV/us on the sense
+node in every co-simulated bench and put the read bench's dark reference off (design note on the
+operating point). With gmin at 1e-15 S and vsfd at 0.7 V (design note on the follower's drain
+level) the read and power-up benches agree: at tt both give 10.263, with held outputs within
+0.1 mV of each other (read and powerup benches, tree of commit c767cec). The ratio at ff_hot is
+10.169 on the same tree. The coupling between the photodiode node and the sense node is still
+10.35 aF, and at tt the ratio stays above 10.2.
+
+Shrinking the photodiode's Metal1 to its contact's enclosure, or shortening the sense-node strap,
+changed that coupling by 0.5 aF or less (extraction only), so neither was simulated.
