@@ -26,36 +26,42 @@ pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from 
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| conversion gain at the column line (cg bench) | >= 35 uV/e- | 189.7 | 184.6 | 192.8 | extracted core |
-| conversion gain of the drawn core alone (cg bench, column_core.toml) | >= 35 uV/e- | 190.1 | 185.3 | 192.9 | extracted |
-| read noise at gain 64, estimate from .noise (noise bench) | <= 3 e- rms | 1.81 | 1.54 | 2.48 | extracted core |
-| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.113 |  |  | extracted core |
-| gain-64 error (gain64 bench) | within 3 % | +1.22 | -0.76 | -0.36 | extracted core |
+| conversion gain at the column line (cg bench) | >= 35 uV/e- | 188.1 | 183.1 | 190.1 | extracted core |
+| conversion gain of the drawn core alone (cg bench, column_core.toml) | >= 35 uV/e- | 188.2 | 183.6 | 190.3 | extracted |
+| read noise at gain 64 per photo-electron, estimate from .noise (noise bench) | <= 3 e- rms | 2.24 | 1.92 | 2.94 | extracted core |
+| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.082 |  |  | extracted core |
+| gain-64 error (gain64 bench) | within 3 % | -4.70 | -0.52 | -7.08 | extracted core |
 | read time, 0/100/1000 e- at gain 8 (read bench) | <= 20 us | 6.21 | 6.21 | 6.21 | extracted core |
-| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.410 | 10.247 | 10.360 | extracted core |
-| follower terminal pair over the run (read bench) | <= 1.5 V | 1.25 | 1.31 | 1.26 | extracted core |
+| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.263 | 10.150 | 10.169 | extracted core |
+| follower terminal pair over the run (read bench) | <= 1.5 V | 1.06 | 1.11 | 1.06 | extracted core |
 | column power (read bench) | <= 200 uW at tt | 98.9 |  |  | extracted core |
 | amplifier phase margin, lowest of six loop states (stability bench) | >= 60 deg | 76.4 | 69.5 | 75.7 | schematic |
-| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 10.278 | 10.267 | 10.224 | extracted core |
-| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | -0.01 | -0.07 | +0.02 | extracted core |
-| follower pair, bright and saturated pixel (bright bench, own row) | <= 1.5 V | 1.25 | 1.32 | 1.13 | extracted core |
-| follower pair, row selected after the line rose with no row selected (line_high bench, own row) | <= 1.5 V | 1.26 | 1.33 | 1.15 | extracted core |
-| line keeper's follower pair (line_high bench, own row) | <= 1.5 V | 1.25 | 1.29 | 1.13 | extracted core |
+| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 10.263 | 10.149 | 10.167 | extracted core |
+| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | +0.02 | -0.07 | -0.06 | extracted core |
+| follower pair, bright and saturated pixel (bright bench, own row) | <= 1.5 V | 1.18 | 1.24 | 0.94 | extracted core |
+| follower pair, row selected after the line rose with no row selected (line_high bench, own row) | <= 1.5 V | 1.06 | 1.12 | 0.94 | extracted core |
+| line keeper's follower pair (line_high bench, own row) | <= 1.5 V | 0.89 | 1.00 | 0.75 | extracted core |
 | sequencer self-checking bench and reset test (Icarus) | 0 failures, 0 unknown | 0, 0 | | | RTL |
 
-Every figure is from the whole sign-off runs of CI on a clean clone of commit 216bea3, which holds
+Every figure is from the whole sign-off runs of CI on a clean clone of commit 5481a15, which holds
 the circuits and benches of this tree (`signoff run signoff/column_core.toml`, ended 2026-12-21
-12:02 UTC, and `signoff run signoff/column.toml`, ended 12:36 UTC). "extracted" means the netlist extracted from layout/column_core.py; "extracted core"
-means that netlist for the pixel, column source and amplifier, with the other cells (other rows,
-line keeper, gain array, double sampling, level shifters) from their schematics; "schematic" means
-the schematic of the amplifier and gain array alone. No figure is from the model yet. Rows marked
-"own row" are the project's own, added to the locked ones.
+16:36 UTC, and `signoff run signoff/column.toml`, ended 17:19 UTC). "extracted" means the netlist
+extracted from layout/column_core.py; "extracted core" means that netlist for the pixel, column
+source and amplifier, with the other cells (other rows, line keeper, gain array, double sampling,
+level shifters) from their schematics; "schematic" means the schematic of the amplifier and gain
+array alone. No figure is from the model yet. Rows marked "own row" are the project's own, added to
+the locked ones.
 
-Two rows are missed on the extracted core and are open in signoff/pending with their figures: the
-1000/100 e- ratio of the read and power-up benches, where the 100 e- read is about 4 % short. The
-noise bench refers its noise to charge on the sense node, while about 16 % of a photo-electron's
-charge stays on the photodiode node through tx, so per photo-electron the read noise is about 1.2
-times the figures above (signoff/pending). The stretch row (1.5 e- at tt) is missed at 1.81 e-.
+Three rows are missed on the extracted core and are open in signoff/pending with their figures.
+Gain 64 is 4.7 % low at tt and 7.1 % at ff_hot: the dark read moves the line up by 1.3 to 2.7 mV,
+which takes the gain-64 output below its reset level, where the amplifier's gain falls. The
+1000/100 e- ratio of the read and power-up benches is 10.26 at tt, because the coupling between
+the photodiode node and the sense node costs a small signal a larger share than a large one
+(design note on the read ratio). Until this run both rows looked better: the co-simulated benches
+leaked through ngspice's gmin from every node, which hid the gain-64 loss and shifted the ratio
+(design note on the operating point). Read noise is per photo-electron, through the transfer
+gate's efficiency of 0.81 that the noise bench measures. The stretch row (1.5 e- at tt) is missed
+at 2.24 e-.
 
 The row's photodiode is emptied by its own electronic shutter, a tx pulse while rst is high, before
 every exposure. The bench photodiode's clear is no longer used: on the extracted core a read after
@@ -66,8 +72,11 @@ is left well above that level after tx (design note on the extracted core).
 
 The plan's budget next to the noise bench's per-device listing. Every figure is an estimate from
 .noise of the amplification phase, weighted by the double-sampling transfer with Ts = 2.0 us, and
-is on the extracted core, referred to charge on the sense node. Devices are grouped by block; a
-group is the root-sum-square of its devices.
+is on the extracted core, referred to charge on the sense node. The listing is from CI's run of
+commit 216bea3, with vsfd at 0.5 V; it has not been regrouped since. In the run named above, with
+vsfd at 0.7 V, the totals per electron on the sense node are 1.81, 1.56 and 2.39 e- at tt,
+ss_cold and ff_hot (read_noise_sn_e), and the follower's gate current is 64, 22 and 182 fA.
+Devices are grouped by block; a group is the root-sum-square of its devices.
 
 | source | plan, tt | noise bench, tt | plan, ff_hot | noise bench, ff_hot |
 |---|---|---|---|---|

@@ -53,3 +53,15 @@ are the same bench on copies of the tree with the bias and cells changed. At the
   railed the amplifier (-36 %).
 - More current also lowers the loop gain at the reset level (31 dB at ff_hot at 3 uA) and made tt
   worse, which is why the bias stops at 2 uA.
+
+## After the fallback leak was removed
+
+The figures above were taken while the co-simulated benches leaked through ngspice's gmin from
+every node (design note on the operating point). With gmin at 1e-15 S the dark read moves the
+line by +1.3 to +2.7 mV instead of about -5 mV, so the gain-64 output goes below its reset level
+of about 0.84 V in the dark read and dips to 0.40 V between the samples, where the amplifier's gain
+is too low. CI's run of commit 5481a15 gives -4.70, -0.52 and -7.08 % at tt, ss_cold and ff_hot.
+The gain64 bench at tt gives -4.98 % with vsfd at 0.5 V and gmin at 1e-15 S, and +1.06 % with vsfd
+at 0.7 V and the default gmin, so the leak hid the loss and vsfd did not cause it. This is open in
+signoff/pending.
+
