@@ -332,8 +332,10 @@ shows where it stands.
        through gmin from every node to ground, about 2 mV/us on the sense node. gmin is 1e-15 S
        in signoff/column.toml, which removes the leak (design note on the operating point): the
        read bench's ratio at tt went from 10.405 to 10.280 and its dark held output from +30
-       to -24 mV. The benches that drive the core directly start from a transient operating
-       point at once (optran).
+       to -24 mV. Without the leak gain 64 misses its row: -4.70 % at tt and -7.08 % at ff_hot
+       in CI's run of commit 5481a15, open in signoff/pending (design note on gain 64 on the
+       extracted core). The benches that drive the core directly start from a transient
+       operating point at once (optran).
      - powerup bench at every corner: powerup_ratio and powerup_dark_repeat rows (the dark read
        after the ramp against a later one). The co-simulated benches still start from the
        fallback, which signoff prints as a note for each.

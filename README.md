@@ -5,7 +5,7 @@ It takes one pinned-photodiode pixel's charge to a held, double-sampled output a
 64. The pixel's source follower is a thin-oxide sg13_lv PMOS (W 0.3 um, L 0.13 um, 1 uA) whose
 source is tied to its own n-well, so it has no body effect and its gate capacitance is
 bootstrapped off the sense node. It runs at a source-gate voltage near 0.5 V, where its gate
-tunnelling current is 0.08 pA at tt and 0.2 pA at ff_hot. The rest of the column is thick-oxide:
+tunnelling current into the sense node is 0.06 pA at tt and 0.18 pA at ff_hot (noise bench). The rest of the column is thick-oxide:
 a cascoded PMOS column source with a sampled mirror gate, a cascoded common-source amplifier with
 a switched MIM feedback array and an input switch that parts it from the line around the
 transfer pulse, bottom-plate double sampling and level shifters that lift the 1.2 V sequencer
