@@ -9,6 +9,7 @@ dunlin column: follower terminal pairs for a bright pixel, the select meeting a 
 Vdda vdda 0 {vdd}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
+Vref vref 0 0.8
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u
@@ -42,7 +43,7 @@ Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {20000*q/0.1u} {t1-0.89u} {20000*q/0.1u} {
 XCORE col pd sn sum amp rst rst_b tx sel sel_b col_en col_en_b az az_b vrst vsfd ib_sf ib_cas ib_ota vdda 0 column_core
 XROWS col vrst vsfd vdda 0 pixel_rows
 Vg gon 0 {vdd}
-XGAIN col sum amp az 0 gon gon gon gon gon gon gon 0 0 0 0 0 0 vdda 0 gain_array
+XGAIN col sum amp vref az az 0 0 gon gon gon gon gon gon gon 0 0 0 0 0 0 vdda 0 gain_array
 
 * the sense node starts low, as after a bright exposure with rst released
 .ic v(sn)=0.4

@@ -10,6 +10,7 @@ dunlin column: conversion gain at the column line, 0 and 1000 e- through the tra
 Vdda vdda 0 {vdd}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
+Vref vref 0 0.8
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u
@@ -43,7 +44,7 @@ XCORE col pd sn sum amp rst rst_b tx sel sel_b col_en col_en_b az az_b vrst vsfd
 XROWS col vrst vsfd vdda 0 pixel_rows
 * Cin of the gain array, 64 units, on the held summing node
 Vg gon 0 {vdd}
-XGAIN col sum amp az 0 gon gon gon gon gon gon gon 0 0 0 0 0 0 vdda 0 gain_array
+XGAIN col sum amp vref az az 0 0 gon gon gon gon gon gon gon 0 0 0 0 0 0 vdda 0 gain_array
 
 .control
 let starts = vector(3)

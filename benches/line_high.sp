@@ -13,6 +13,7 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
+Vref vref 0 0.8
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u
@@ -24,7 +25,8 @@ Ven enp 0 PWL(0 0 {ton} 0 {ton+2n} {vddl} {t0+6.5u} {vddl} {t0+6.5u+2n} 0
 + {t1} 0 {t1+2n} {vddl} {t1+6.5u} {vddl} {t1+6.5u+2n} 0)
 Vsel selp 0 PULSE(0 {vddl} {t0} 2n 2n 6.5u {t1-t0})
 Vrstp rstp 0 PULSE({vddl} 0 {t0+1u} 2n 2n 5.5u {t1-t0})
-Vaz azp 0 PULSE({vddl} 0 {t0+2.5u} 2n 2n 4u {t1-t0})
+Vaz azs 0 PULSE({vddl} 0 {t0+2.5u} 2n 2n 4u {t1-t0})
+Vazp azps 0 PULSE({vddl} 0 {t0+2.6u} 2n 2n 3.9u {t1-t0})
 Vshrt shrtp 0 PULSE(0 {vddl} {t0+2.6u} 2n 2n 1.5u {t1-t0})
 Vshrb shrbp 0 PULSE({vddl} 0 {t0+4u} 2n 2n 0.2u {t1-t0})
 Viso isop 0 PULSE(0 {vddl} {t0+4.1u} 2n 2n 0.6u {t1-t0})
@@ -34,7 +36,8 @@ Vtx txp 0 0
 Ren enp col_en 1k
 Rsel selp sel 1k
 Rrstp rstp rst 1k
-Raz azp az 1k
+Raz azs az 1k
+Razp azps azp 1k
 Rshrt shrtp shr_t 1k
 Rshrb shrbp shr_b 1k
 Riso isop iso 1k
@@ -54,8 +57,8 @@ Rg5 0 g5 1k
 XPD pd clr 0 photodiode
 Vclr clr 0 0
 
-XCOL pd sn col sum amp outs outr rst tx iso sel col_en az shr_b shr_t shs_b shs_t
-+ g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda 0 column
+XCOL pd sn col sum amp outs outr rst tx iso sel col_en az azp shr_b shr_t shs_b shs_t
++ g0 g1 g2 g3 g4 g5 vrst vsfd vref ib_sf ib_ota ib_cas vddl vdda 0 column
 
 Cnexts outs 0 50f
 Cnextr outr 0 50f

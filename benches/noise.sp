@@ -15,6 +15,7 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
+Vref vref 0 1.3
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u
@@ -26,8 +27,10 @@ Ven enp 0 pwl(0 0 {t0} 0 {t0+2n} {hi})
 Ren enp col_en 1k
 Vrstp rstp 0 pwl(0 {hi} {t0+1u} {hi} {t0+1u+2n} 0)
 Rrstp rstp rst 1k
-Vazp azp 0 pwl(0 {hi} {t0+2.5u} {hi} {t0+2.5u+2n} 0)
-Razp azp az 1k
+Vazs azs 0 pwl(0 {hi} {t0+2.5u} {hi} {t0+2.5u+2n} 0)
+Razs azs az 1k
+Vazps azps 0 pwl(0 {hi} {t0+2.6u} {hi} {t0+2.6u+2n} 0)
+Razps azps azp 1k
 Vrtp rtp 0 pwl(0 0 {t0+2.6u} 0 {t0+2.6u+2n} {hi} {t0+4.1u} {hi} {t0+4.1u+2n} 0)
 Rrtp rtp shr_t 1k
 Vrbp rbp 0 pwl(0 {hi} {t0+4u} {hi} {t0+4u+2n} 0 {t0+4.2u} 0 {t0+4.2u+2n} {hi})
@@ -53,8 +56,8 @@ Rg5 0 g5 1k
 XPD pd clr 0 photodiode
 Vclr clr 0 0
 
-XCOL pd sn col sum amp outs outr rst tx iso sel col_en az shr_b shr_t shs_b shs_t
-+ g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda 0 column
+XCOL pd sn col sum amp outs outr rst tx iso sel col_en az azp shr_b shr_t shs_b shs_t
++ g0 g1 g2 g3 g4 g5 vrst vsfd vref ib_sf ib_ota ib_cas vddl vdda 0 column
 
 Cnexts outs 0 50f
 Cnextr outr 0 50f
@@ -155,7 +158,8 @@ alter Vheldhold dc = $held_hold
 alter @Vsel[pwl] = [ 0 $hi ]
 alter @Ven[pwl] = [ 0 $hi ]
 alter @Vrstp[pwl] = [ 0 0 ]
-alter @Vazp[pwl] = [ 0 0 ]
+alter @Vazs[pwl] = [ 0 0 ]
+alter @Vazps[pwl] = [ 0 0 ]
 alter @Vrtp[pwl] = [ 0 0 ]
 alter @Vrbp[pwl] = [ 0 $hi ]
 alter @Vtxp[pwl] = [ 0 0 ]

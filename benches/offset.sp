@@ -11,6 +11,7 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
+Vref vref 0 0.8
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u
@@ -21,7 +22,7 @@ Vreset reset_n 0 PWL(0 {vddl} 10n {vddl} 12n 0 150n 0 152n {vddl})
 Vstart start 0 PWL(0 0 {t0-52n} 0 {t0-50n} {vddl} {t0+50n} {vddl} {t0+52n} 0)
 Rtxen 0 tx_en 1k
 Rshutter 0 shutter 1k
-XSEQ clk reset_n start tx_en shutter rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
+XSEQ clk reset_n start tx_en shutter rst tx iso sel col_en az azp shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
 
 * gain 1, code 63
 Vgon gon 0 {vddl}
@@ -36,8 +37,8 @@ Rg5 gon g5 1k
 XPD pd clr 0 photodiode
 Vclr clr 0 0
 
-XCOL pd sn col sum amp outs outr rst tx iso sel col_en az shr_b shr_t shs_b shs_t
-+ g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda 0 column
+XCOL pd sn col sum amp outs outr rst tx iso sel col_en az azp shr_b shr_t shs_b shs_t
++ g0 g1 g2 g3 g4 g5 vrst vsfd vref ib_sf ib_ota ib_cas vddl vdda 0 column
 
 Cnexts outs 0 50f
 Cnextr outr 0 50f

@@ -19,6 +19,7 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
+Vref vref 0 {code < 4 ? 1.3 : 0.8}
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u
@@ -30,7 +31,7 @@ Vstart start 0 PWL(0 0 {t0-52n} 0 {t0-50n} {vddl} {t0+50n} {vddl} {t0+52n} 0
 + {t1-52n} 0 {t1-50n} {vddl} {t1+50n} {vddl} {t1+52n} 0
 + {t2-52n} 0 {t2-50n} {vddl} {t2+50n} {vddl} {t2+52n} 0)
 Vtxen tx_en 0 {vddl}
-XSEQ clk reset_n start tx_en shutter rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
+XSEQ clk reset_n start tx_en shutter rst tx iso sel col_en az azp shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
 
 * gain 64/(1 + code), static pins through 1 kOhm
 Vg0 gs0 0 {vddl*(code - 2*floor(code/2))}
@@ -56,8 +57,8 @@ Vclr clr 0 0
 Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {0.1*charge*q/0.1u} {t1-0.89u} {0.1*charge*q/0.1u} {t1-0.88u} 0
 + {t2-1u} 0 {t2-0.99u} {charge*q/0.1u} {t2-0.89u} {charge*q/0.1u} {t2-0.88u} 0)
 
-XCOL pd sn col sum amp outs outr rst tx iso sel col_en az shr_b shr_t shs_b shs_t
-+ g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda 0 column
+XCOL pd sn col sum amp outs outr rst tx iso sel col_en az azp shr_b shr_t shs_b shs_t
++ g0 g1 g2 g3 g4 g5 vrst vsfd vref ib_sf ib_ota ib_cas vddl vdda 0 column
 
 * next stage: comparator inputs of the converter that follows
 Cnexts outs 0 50f

@@ -1,6 +1,6 @@
 * Read sequencer co-simulated in Icarus, with bridges to the analog side
 
-.subckt sequencer_drive clk reset_n start tx_en shutter rst tx iso sel col_en az shr_b shr_t shs_b shs_t done vddl vss
+.subckt sequencer_drive clk reset_n start tx_en shutter rst tx iso sel col_en az azp shr_b shr_t shs_b shs_t done vddl vss
 
 * Input thresholds
 ain [%vd(clk vss) %vd(reset_n vss) %vd(start vss) %vd(tx_en vss) %vd(shutter vss)]
@@ -17,12 +17,12 @@ ain [%vd(clk vss) %vd(reset_n vss) %vd(start vss) %vd(tx_en vss) %vd(shutter vss
 * step, Icarus is left ahead of ngspice. The shim reports that as a time reversal error, which
 * voids the run.
 asequencer [d_clk d_reset_n d_start d_tx_en d_shutter]
-+ [d_rst d_tx d_iso d_sel d_col_en d_az d_shr_b d_shr_t d_shs_b d_shs_t d_done] sequencer_logic
++ [d_rst d_tx d_iso d_sel d_col_en d_az d_azp d_shr_b d_shr_t d_shs_b d_shs_t d_done] sequencer_logic
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=2.5n
 
 * Output edges
-aout [d_rst d_tx d_iso d_sel d_col_en d_az d_shr_b d_shr_t d_shs_b d_shs_t d_done]
-+ [u_rst u_tx u_iso u_sel u_col_en u_az u_shr_b u_shr_t u_shs_b u_shs_t u_done] sequencer_out
+aout [d_rst d_tx d_iso d_sel d_col_en d_az d_azp d_shr_b d_shr_t d_shs_b d_shs_t d_done]
++ [u_rst u_tx u_iso u_sel u_col_en u_az u_azp u_shr_b u_shr_t u_shs_b u_shs_t u_done] sequencer_out
 .model sequencer_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=2n t_fall=2n
 
 * Drivers at vddl level
@@ -33,6 +33,7 @@ biso    s_iso    vss v=v(u_iso)*v(vddl,vss)
 bsel    s_sel    vss v=v(u_sel)*v(vddl,vss)
 bcol_en s_col_en vss v=v(u_col_en)*v(vddl,vss)
 baz     s_az     vss v=v(u_az)*v(vddl,vss)
+bazp    s_azp    vss v=v(u_azp)*v(vddl,vss)
 bshr_b  s_shr_b  vss v=v(u_shr_b)*v(vddl,vss)
 bshr_t  s_shr_t  vss v=v(u_shr_t)*v(vddl,vss)
 bshs_b  s_shs_b  vss v=v(u_shs_b)*v(vddl,vss)
@@ -46,6 +47,7 @@ riso    s_iso    iso    1k
 rsel    s_sel    sel    1k
 rcol_en s_col_en col_en 1k
 raz     s_az     az     1k
+razp    s_azp    azp    1k
 rshr_b  s_shr_b  shr_b  1k
 rshr_t  s_shr_t  shr_t  1k
 rshs_b  s_shs_b  shs_b  1k

@@ -5,6 +5,9 @@ vsupply vdda 0 {vdd}
 iota ib_ota 0 2u
 vaz az 0 0
 vazb az_b 0 {vdd}
+vazp azp 0 0
+vazpb azp_b 0 {vdd}
+vref vref 0 0.8
 vselect select 0 {vdd}
 vselectb select_b 0 0
 viso iso 0 0
@@ -21,8 +24,8 @@ iprobe 0 amp dc 0 ac 0
 xreset amp az sum 0 ota_reset_switch
 
 * code 63 (gain 1, every feedback bank selected) or code 0 (gain 64), set by vselect and vselectb
-xarray col sum amp az iso iso_b select select select select select select select_b select_b select_b
-+ select_b select_b select_b vdda 0 gain_array
+xarray col sum amp vref az azp azp_b iso iso_b select select select select select select select_b select_b
++ select_b select_b select_b select_b vdda 0 gain_array
 
 * CDS sample capacitor behind its top-plate gate; 1e12 ohm while the sample switches are open
 rgate amp sample 3k
@@ -35,9 +38,12 @@ cline col 0 2.1p
 
 * The summing node has no DC path in the circuit, so this resistor holds its level without noise.
 * The operating point does not converge through 1e13 ohm alone while the feedback switches are on,
-* so the inductor pins amp to sum at DC, as after a reset, and gives way to the resistor above 1 Hz.
+* so the inductor pins sum to amp less vshift at DC and gives way to the resistor above 1 Hz. In
+* reset vshift is 0, as the amplifier's own switch ties the two. In the amplifying states it is set
+* from a first operating point so that amp sits at vref, where a read starts.
 rhold amp sum 1e13 noisy=0
-lhold amp sum 1e13
+vshift amp amp_shift dc 0
+lhold amp_shift sum 1e13
 
 * The gain array's reset-load plate floats while az is low and keeps the reset level, which is
 * amp's level here. It is held there the same way, by name inside the array, so the operating
@@ -61,13 +67,19 @@ foreach k 1 2 3 4 5 6
   if $k le 2 or $k ge 5
     alter vaz dc = 0
     alter vazb dc = $vdd_set
+    alter vazp dc = 0
+    alter vazpb dc = $vdd_set
     alter rgate = 3k
     set phase = amplifying
+    set amplifying = 1
   else
     alter vaz dc = $vdd_set
     alter vazb dc = 0
+    alter vazp dc = $vdd_set
+    alter vazpb dc = 0
     alter rgate = 1e12
     set phase = reset
+    set amplifying = 0
   end
   if $k ge 5
     alter viso dc = $vdd_set
@@ -80,14 +92,22 @@ foreach k 1 2 3 4 5 6
   if $k eq 1 or $k eq 3 or $k eq 5
     alter vselect dc = $vdd_set
     alter vselectb dc = 0
+    alter vref dc = 0.8
     set gain = 1
   else
     alter vselect dc = 0
     alter vselectb dc = $vdd_set
+    alter vref dc = 1.3
     set gain = 64
   end
   echo "state $k: $phase at gain $gain"
+  alter vshift dc = 0
   op
+  if $amplifying eq 1
+    let shift = v(vref) - v(sum)
+    alter vshift dc = $&shift
+    op
+  end
   let vdd_now = v(vdda)
   let amp_now = v(amp)
   let out_of_range = (amp_now lt 0.3) + (amp_now gt vdd_now - 0.5)

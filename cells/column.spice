@@ -1,11 +1,11 @@
 * dunlin readout column: core, other rows, gain array, double sampling and level shifters
-.subckt column pd sn col sum amp outs outr rst tx iso sel col_en az shr_b shr_t shs_b shs_t
-+ g0 g1 g2 g3 g4 g5 vrst vsfd ib_sf ib_ota ib_cas vddl vdda vss
+.subckt column pd sn col sum amp outs outr rst tx iso sel col_en az azp shr_b shr_t shs_b shs_t
++ g0 g1 g2 g3 g4 g5 vrst vsfd vref ib_sf ib_ota ib_cas vddl vdda vss
 
 * signal path
 XCORE col pd sn sum amp rst_h rst_b tx_h sel_h sel_b col_en_h col_en_b az_h az_b vrst vsfd ib_sf ib_cas ib_ota vdda vss column_core
 XROWS col vrst vsfd vdda vss pixel_rows
-XGAIN col sum amp az_h iso_h iso_b g0_h g1_h g2_h g3_h g4_h g5_h g0_b g1_b g2_b g3_b g4_b g5_b vdda vss gain_array
+XGAIN col sum amp vref az_h azp_h azp_b iso_h iso_b g0_h g1_h g2_h g3_h g4_h g5_h g0_b g1_b g2_b g3_b g4_b g5_b vdda vss gain_array
 XCDS amp outs outr shr_t_h shr_t_b shr_b_h shr_b_b shs_t_h shs_t_b shs_b_h shs_b_b vdda vss cds
 
 * line keeper
@@ -24,6 +24,7 @@ XLISO iso iso_h iso_b vddl vdda vss level_shift
 XLSEL sel sel_h sel_b vddl vdda vss level_shift
 XLEN col_en col_en_h col_en_b vddl vdda vss level_shift
 XLAZ az az_h az_b vddl vdda vss level_shift
+XLAZP azp azp_h azp_b vddl vdda vss level_shift
 XLRT shr_t shr_t_h shr_t_b vddl vdda vss level_shift
 XLRB shr_b shr_b_h shr_b_b vddl vdda vss level_shift
 XLST shs_t shs_t_h shs_t_b vddl vdda vss level_shift
@@ -44,6 +45,7 @@ XWISO iso_h vss cparasitic c=5f $ input switch gates
 XWSEL sel_h vss cparasitic c=20f $ select line across the pixel row
 XWEN col_en_b vss cparasitic c=10f $ enable and clamp gates
 XWAZ az_h vss cparasitic c=10f $ amplifier reset gate
+XWAZP azp_b vss cparasitic c=5f $ feedback plate switch gates
 XWSUM sum vss cparasitic c=3f $ summing node between array and amplifier
 XWAMP amp vss cparasitic c=20f $ amplifier output to the gain array and sample gates
 .ends column

@@ -4,6 +4,8 @@
 // without decode glitches. done rises when the held output is valid and stays high until the next
 // start, and tx_en is sampled with start, so a read keeps its kind even if tx_en moves during it.
 // iso parts the amplifier's input capacitor from the line around the transfer pulse, in every read.
+// azp holds the feedback plates on the output reference and falls one clock after az, so the
+// reference and the amplifier's reset switch have both let go before the plates rejoin amp.
 // While idle, with the row in reset, tx follows shutter: that empties the photodiode into the held
 // sense node and starts the row's exposure (the electronic shutter).
 
@@ -23,6 +25,7 @@ module sequencer (
     output logic sel,
     output logic col_en,
     output logic az,
+    output logic azp,
     output logic shr_b,
     output logic shr_t,
     output logic shs_b,
@@ -34,6 +37,7 @@ module sequencer (
     localparam int READ_END   = 65;
     localparam int RST_OFF    = 10;
     localparam int AZ_OFF     = 25;
+    localparam int AZP_OFF    = 26;
     localparam int SHR_T_ON   = 26;
     localparam int SHR_T_OFF  = 41;
     localparam int SHR_B_OFF  = 40;
@@ -72,6 +76,7 @@ module sequencer (
             col_en   <= 1'b0;
             rst      <= 1'b1;
             az       <= 1'b1;
+            azp      <= 1'b1;
             shr_t    <= 1'b0;
             shr_b    <= 1'b1;
             tx       <= 1'b0;
@@ -90,6 +95,7 @@ module sequencer (
             col_en <= next_running;
             rst    <= !(next_running && next_count >= 7'(RST_OFF));
             az     <= !(next_running && next_count >= 7'(AZ_OFF));
+            azp    <= !(next_running && next_count >= 7'(AZP_OFF));
             shr_t  <= next_running && next_count >= 7'(SHR_T_ON) && next_count < 7'(SHR_T_OFF);
             shr_b  <= !(next_running && next_count >= 7'(SHR_B_OFF) && next_count < 7'(SHR_B_ON));
             tx     <= next_running ? transfer && next_count >= 7'(TX_ON) && next_count < 7'(TX_OFF)

@@ -6,7 +6,7 @@ module reset_tb;
     timeprecision 1ps;
 
     localparam realtime PERIOD = 100ns;
-    localparam int      NUM_OUTPUTS = 11;
+    localparam int      NUM_OUTPUTS = 12;
 
     logic clk;
     logic reset_n;
@@ -22,8 +22,8 @@ module reset_tb;
     sequencer dut (
         .clk(clk), .reset_n(reset_n), .start(start), .tx_en(tx_en), .shutter(shutter),
         .rst(outputs[0]), .tx(outputs[1]), .iso(outputs[2]), .sel(outputs[3]), .col_en(outputs[4]),
-        .az(outputs[5]), .shr_b(outputs[6]), .shr_t(outputs[7]), .shs_b(outputs[8]), .shs_t(outputs[9]),
-        .done(outputs[10])
+        .az(outputs[5]), .azp(outputs[6]), .shr_b(outputs[7]), .shr_t(outputs[8]), .shs_b(outputs[9]),
+        .shs_t(outputs[10]), .done(outputs[11])
     );
 
     // Any X or Z counts once per output

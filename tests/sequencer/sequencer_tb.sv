@@ -6,7 +6,7 @@ module sequencer_tb;
     timeprecision 1ps;
 
     localparam realtime PERIOD = 100ns;
-    localparam int      NUM_OUTPUTS = 11;
+    localparam int      NUM_OUTPUTS = 12;
 
     logic clk = 1'b0;
     logic reset_n;
@@ -14,21 +14,21 @@ module sequencer_tb;
     logic tx_en = 1'b1;
     logic shutter = 1'b0;
 
-    logic rst, tx, iso, sel, col_en, az, shr_b, shr_t, shs_b, shs_t, done;
+    logic rst, tx, iso, sel, col_en, az, azp, shr_b, shr_t, shs_b, shs_t, done;
 
     sequencer dut (
         .clk(clk), .reset_n(reset_n), .start(start), .tx_en(tx_en), .shutter(shutter),
-        .rst(rst), .tx(tx), .iso(iso), .sel(sel), .col_en(col_en), .az(az),
+        .rst(rst), .tx(tx), .iso(iso), .sel(sel), .col_en(col_en), .az(az), .azp(azp),
         .shr_b(shr_b), .shr_t(shr_t), .shs_b(shs_b), .shs_t(shs_t), .done(done)
     );
 
     always #(PERIOD / 2) clk = !clk;
 
     // Window table in us from start, where done holds until the next start
-    string names[NUM_OUTPUTS] = '{"rst", "tx", "iso", "sel", "col_en", "az", "shr_b", "shr_t", "shs_b", "shs_t", "done"};
-    bit    idle[NUM_OUTPUTS]     = '{1, 0, 0, 0, 0, 1, 1, 0, 1, 0, 0};
-    real   begin_us[NUM_OUTPUTS] = '{1.0, 4.2, 4.1, 0.0, 0.0, 2.5, 4.0, 2.6, 6.0, 4.2, 6.2};
-    real   end_us[NUM_OUTPUTS]   = '{6.5, 4.5, 4.7, 6.5, 6.5, 6.5, 4.2, 4.1, 6.2, 6.1, 1.0e9};
+    string names[NUM_OUTPUTS] = '{"rst", "tx", "iso", "sel", "col_en", "az", "azp", "shr_b", "shr_t", "shs_b", "shs_t", "done"};
+    bit    idle[NUM_OUTPUTS]     = '{1, 0, 0, 0, 0, 1, 1, 1, 0, 1, 0, 0};
+    real   begin_us[NUM_OUTPUTS] = '{1.0, 4.2, 4.1, 0.0, 0.0, 2.5, 2.6, 4.0, 2.6, 6.0, 4.2, 6.2};
+    real   end_us[NUM_OUTPUTS]   = '{6.5, 4.5, 4.7, 6.5, 6.5, 6.5, 6.5, 4.2, 4.1, 6.2, 6.1, 1.0e9};
 
     localparam real READ_US = 6.5;
 
@@ -81,10 +81,11 @@ module sequencer_tb;
             3: return sel;
             4: return col_en;
             5: return az;
-            6: return shr_b;
-            7: return shr_t;
-            8: return shs_b;
-            9: return shs_t;
+            6: return azp;
+            7: return shr_b;
+            8: return shr_t;
+            9: return shs_b;
+            10: return shs_t;
             default: return done;
         endcase
     endfunction
@@ -97,6 +98,12 @@ module sequencer_tb;
                     $display("mismatch at %0.1f ns: %s is %b, expected %b (clock %0d of the read)",
                              $realtime, names[i], actual(i), expected(i), clocks_since_start);
             end
+        end
+
+        // The plates may rejoin amp only after the reference and reset switches have opened
+        if (az === 1'b1 && azp === 1'b0) begin
+            failures++;
+            $display("overlap at %0.1f ns: azp is low while az is high", $realtime);
         end
     endtask
 
