@@ -19,7 +19,7 @@ Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
 Vref vref 0 {code < 4 ? 1.3 : 0.8}
 Isf ib_sf 0 1u
-Iota ib_ota 0 2u
+Iota ib_ota 0 3u
 Icas ib_cas 0 1u
 
 * 10 MHz clock, reset and two start pulses
@@ -73,12 +73,14 @@ while k < 2
   let t_hold = t_signal + 1.2u
   meas tran outs_hold find v(outs) at=$&t_hold
   meas tran outr_hold find v(outr) at=$&t_hold
+  meas tran amp_reset find v(amp) at=t_reset
   meas tran amp_low min v(amp) from=t_reset to=t_signal
   meas tran amp_high max v(amp) from=t_reset to=t_signal
   let held = outs_hold - outr_hold
   let line = col_signal - col_reset
   echo "held_$&k = $&held"
   echo "line_$&k = $&line"
+  echo "amp_reset_$&k = $&amp_reset"
   echo "amp_low_$&k = $&amp_low"
   echo "amp_high_$&k = $&amp_high"
   let k = k + 1

@@ -21,7 +21,7 @@ Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
 Vref vref 0 {code < 4 ? 1.3 : 0.8}
 Isf ib_sf 0 1u
-Iota ib_ota 0 2u
+Iota ib_ota 0 3u
 Icas ib_cas 0 1u
 
 * 10 MHz clock, reset and three start pulses on rising edges at t0, t1, t2
