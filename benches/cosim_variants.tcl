@@ -1,24 +1,29 @@
 #!/usr/bin/env tclsh
-# Co-simulated read and gain64 benches over a fixed list of gain codes and charges at tt
-# usage: cosim_variants.tcl RUN_FOLDER DOCUMENT
+# Co-simulated read and gain64 benches over gain codes and charges at tt
+# usage: cosim_variants.tcl RUN_FOLDER DOCUMENT ?BENCH:CODE ...?
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here measure]
 package require measure
 package require runs
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: cosim_variants.tcl RUN_FOLDER DOCUMENT"
+set usage "usage: cosim_variants.tcl RUN_FOLDER DOCUMENT ?BENCH:CODE ...?\n(with BENCH:CODE, only those variants run, for example gain64:5 read:7;\nRECORD_PARALLEL sets the number of runs at a time, 4 unless set)"
+if {[llength $argv] < 2} {
+    puts stderr $usage
     exit 2
 }
-lassign $argv runs document
+set selected [lassign $argv runs document]
 
 set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 set config signoff/column.toml
 set corner tt
-set parallel 3
+set parallel [expr {[info exists env(RECORD_PARALLEL)] ? $env(RECORD_PARALLEL) : 4}]
+if {![string is integer -strict $parallel] || $parallel < 1} {
+    puts stderr "cosim_variants: RECORD_PARALLEL must be a positive whole number, not \"$parallel\""
+    exit 2
+}
 
-# bench, gain code, charge in electrons
+# Variants: bench, gain code, charge in electrons
 set variants {
     {read    7 1000}
     {read    0  250}
@@ -27,12 +32,30 @@ set variants {
     {read   21 3000}
     {read   42  250}
     {read   63 1000}
-    {gain64  0   50}
-    {gain64  0    0}
-    {gain64  3  250}
-    {gain64  7   37}
-    {gain64 21 1000}
-    {gain64 63 3000}
+}
+
+# The gain64 bench at every code. 50 (1 + code) e- moves the held output by about 0.5 V at
+# every gain, no more than a third of the room above the reset level at tt, and code 0 is the
+# bench as signed off.
+for {set code 0} {$code < 64} {incr code} {
+    lappend variants [list gain64 $code [expr {50 * (1 + $code)}]]
+}
+
+# A selection on the command line keeps only the variants it names
+set all_variants [llength $variants]
+if {[llength $selected] > 0} {
+    set names [lmap variant $variants {string cat [lindex $variant 0] : [lindex $variant 1]}]
+    set unknown [lmap item $selected {expr {$item in $names ? [continue] : $item}}]
+    if {[llength $unknown] > 0} {
+        puts stderr "cosim_variants: no variant [join $unknown {, }]; the read bench has codes\
+            [join [lmap variant $variants {expr {[lindex $variant 0] eq "read" ? [lindex $variant 1] : [continue]}}] {, }]\
+            and the gain64 bench every code from 0 to 63"
+        puts stderr $usage
+        exit 2
+    }
+    set variants [lmap variant $variants {
+        expr {"[lindex $variant 0]:[lindex $variant 1]" in $selected ? $variant : [continue]}
+    }]
 }
 
 # Lines of a run log that void a run: ngspice errors and aborts, and the complaints of
@@ -171,7 +194,8 @@ foreach variant $variants {
             set figures [Figures $run {gain_code read_electrons_2 held_0_v held_2_v ratio read_time_us sf_stress_v power_uw}]
             set printed {list $gain_code $read_electrons_2}
         } else {
-            set figures [Figures $run {gain_code signal_electrons held_0 held_1 line_0 line_1 closed_loop_gain}]
+            set figures [Figures $run {gain_code signal_electrons held_0 held_1 line_0 line_1
+                amp_low_0 amp_low_1 amp_high_0 amp_high_1 closed_loop_gain}]
             set printed {list $gain_code $signal_electrons}
             dict set figures nominal_gain $gain
         }
@@ -196,17 +220,13 @@ foreach variant $variants {
             [Cell $figures %.3f {set sf_stress_v}] \
             [Cell $figures %.1f {set power_uw}] $time]
     } else {
-        if {$charge == 0} {
-            set closed "no signal"
-            set error "no signal"
-        } else {
-            set closed [Cell $figures %.4f {set closed_loop_gain}]
-            set error [Cell $figures %.2f {expr {($closed_loop_gain / $nominal_gain - 1) * 100}}]
-        }
         lappend gain_rows [list $code [format %.3g $gain] $charge $cell \
             [Cell $figures %.4f {expr {$held_1 - $held_0}}] \
             [Cell $figures %.3f {expr {($line_1 - $line_0) * 1e3}}] \
-            $closed $error $time]
+            [Cell $figures %.3f {expr {min($amp_low_0, $amp_low_1)}}] \
+            [Cell $figures %.3f {expr {max($amp_high_0, $amp_high_1)}}] \
+            [Cell $figures %.4f {set closed_loop_gain}] \
+            [Cell $figures %.2f {expr {($closed_loop_gain / $nominal_gain - 1) * 100}}] $time]
     }
     if {$status eq "completed" && $incomplete} {
         lappend failures "$what completed, but its figures are incomplete (see [file join $run post.log])"
@@ -216,30 +236,45 @@ foreach variant $variants {
 
 # Document
 
+proc Table {header rows} {
+    if {[llength $rows] == 0} {
+        return "Not run this time."
+    }
+    return [runs::table $header $rows]
+}
 
 set text [string trim [subst {
 # Co-simulation variants of the read and gain64 benches
 
 The read and gain64 benches run the column in ngspice with the sequencer co-simulated in Icarus
 through d_cosim. This page shows that those runs complete for gain codes and charges other than
-the ones the benches sign off with. It is generated by `make cosim-variants`
-(benches/cosim_variants.tcl) and is not edited by hand.
+the ones the benches sign off with, and it gives the closed-loop gain at every gain code. It is
+generated by `make cosim-variants` (benches/cosim_variants.tcl) and is not edited by hand.
 
 Each variant is one `signoff sim` run at $corner, with the gain code and the charge set through
-`--at code=N --at charge=E` and signoff's own fixed seed. The gain is 64/(1 + code). In the
-read bench the charge is that of the last read, and the read before it gets a tenth of it, so the
-ratio stays near 10 wherever the amplifier is not clipped. In the gain64 bench the charge is that
-of the signal read, and its error is taken against 64/(1 + code). A run counts as completed when
-ngspice finished it with no error, no abort and no complaint from d_cosim or the Icarus shim about
-their two clocks. The first row of each table is the bench as it is signed off.
-
-## Read bench
-
-[runs::table {code gain "charge (e-)" run "last read, dark-subtracted (V)" ratio "read time (us)" "follower pair (V)" "power (uW)" "run time (min)"} $read_rows]
+`--at code=N --at charge=E` and signoff's own fixed seed. The nominal gain is 64/(1 + code). The
+benches reset the amplifier's output to the reference vref, at 1.3 V for codes 0 to 3 and at
+0.8 V for the rest. A run counts as completed when ngspice finished it with no error, no abort
+and no complaint from d_cosim or the Icarus shim about their two clocks. The read bench at code 7
+with 1000 e- and the gain64 bench at code 0 with 50 e- are the benches as they are signed off.
 
 ## Gain64 bench
 
-[runs::table {code gain "charge (e-)" run "held signal (V)" "line signal (mV)" "closed-loop gain" "error against 64/(1 + code) (%)" "run time (min)"} $gain_rows]
+The gain64 bench takes a dark read and a signal read. Its signal charge is 50 (1 + code) e-,
+which moves the held output by about 0.5 V at every code, no more than a third of the room above
+the reset level at tt. The closed-loop gain is the dark-subtracted held output over the
+dark-subtracted line step, and its error is taken against 64/(1 + code). The bench's own
+gain_error_pct is taken against 64 and is not used here. The amplifier's output is given as its
+lowest and highest value between the reset and the signal samples, over both reads.
+
+[Table {code "nominal gain" "charge (e-)" run "held signal (V)" "line signal (mV)" "amplifier low (V)" "amplifier high (V)" "closed-loop gain" "error (%)" "run time (min)"} $gain_rows]
+
+## Read bench
+
+In the read bench the charge is that of the last read, and the read before it gets a tenth of it,
+so the ratio stays near 10 wherever the amplifier is not clipped.
+
+[Table {code gain "charge (e-)" run "last read, dark-subtracted (V)" ratio "read time (us)" "follower pair (V)" "power (uW)" "run time (min)"} $read_rows]
 
 ## Failures
 
@@ -252,7 +287,12 @@ if {[llength $failures] == 0} {
         append text "\n- $failure"
     }
 }
-append text [format "\n\nThe %d runs took %.0f minutes, %d at a time.\n" [llength $variants] $total_minutes $parallel]
+append text [format "\n\nThe %d runs took %.0f minutes, %d at a time." [llength $variants] $total_minutes $parallel]
+if {[llength $variants] < $all_variants} {
+    append text [format " This run covers %d of the %d variants, those chosen on the command\
+        line (%s), so it is not a whole record." [llength $variants] $all_variants [join $selected {, }]]
+}
+append text \n
 
 set channel [open $document w]
 puts -nonewline $channel $text
