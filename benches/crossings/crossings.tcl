@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
 # Shortest bench of each block at the crossings of the specification's ranges
-# usage: crossings.tcl RUN_FOLDER DOCUMENT
+# usage: crossings.tcl RUN_FOLDER DOCUMENT ?BLOCK:CROSSING ...?
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: crossings.tcl RUN_FOLDER DOCUMENT"
+set usage "usage: crossings.tcl RUN_FOLDER DOCUMENT ?BLOCK:CROSSING ...?\n(with BLOCK:CROSSING, only those cases run, for example loops:ss_hot)"
+if {[llength $argv] < 2} {
+    puts stderr $usage
     exit 2
 }
-lassign $argv runs document
+set selected [lassign $argv runs document]
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] measure]
 package require runs
@@ -42,6 +43,8 @@ set blocks [list \
          "amplifier and gain array loops, amplifying and in reset"] \
     [list column    column gain64    {ss_cold_3v63 ss_hot ff_hot_2v97 ff_cold ss_bcs ff_wcs} \
          "whole column with level shifters, CDS and the co-simulated sequencer"] \
+    [list read      column read      {ss_cold_3v63 ss_hot ff_hot_2v97} \
+         "whole column, the 0, 100 and 1000 e- reads at gain 8 with the co-simulated sequencer"] \
     [list powerup   column powerup   {vddl_low} \
          "whole column, first reads after a VDDA ramp with VDDL absent"] \
     [list line_high column line_high [concat tt $all_crossings] \
@@ -50,7 +53,7 @@ set blocks [list \
 
 # The column's benches take minutes and the rest seconds, so these start first and the three
 # slots end together
-set slow_benches {powerup gain64 line_high}
+set slow_benches {powerup read gain64 line_high}
 
 # Tools and files
 
@@ -118,7 +121,9 @@ proc Chain {path} {
 
 # Generated configurations
 # Each one is a project configuration with its included specification written out in full, the
-# crossings in place of the locked corners and no faults. It includes no locked file, and it is
+# crossings in place of the locked corners and no faults. A row stated at named corners alone
+# (read_ratio_typical or column_power, say) is left out, because --corner overrides a row's
+# corners and would judge it at every crossing. It includes no locked file, and it is
 # written under the run folder, so CI never runs it. It is written afresh on every run because
 # the project's configurations are still changing.
 
@@ -148,6 +153,8 @@ proc Configuration {key} {
                         append top $line \n
                     }
                 }
+            } elseif {$header eq {[[spec]]} && [lsearch -regexp $lines {^\s*corners\s*=}] >= 0} {
+                continue
             } elseif {$header ni {{[[corner]]} {[[fault]]}}} {
                 append body $header \n [string trimright [join $lines \n]] \n\n
             }
@@ -157,19 +164,6 @@ proc Configuration {key} {
         append body [CornerText $crossing] \n
     }
     return "$top\n$body"
-}
-
-file delete -force $runs
-file mkdir [file join $runs config] [file join $runs cases]
-set configs [dict create]
-set config_errors [dict create]
-foreach key [dict keys $projects] {
-    set generated [file join $runs config crossings_$key.toml]
-    dict set configs $key $generated
-    if {[catch {WriteText $generated [Configuration $key]} message]
-        || [catch {exec $signoff validate $generated 2>@1} message]} {
-        dict set config_errors $key [lindex [split [string trim $message] \n] end]
-    }
 }
 
 # Cases, slow benches first
@@ -191,6 +185,34 @@ foreach case $cases {
     }
 }
 set cases $ordered
+
+# A selection on the command line keeps only the cases it names
+set all_cases [llength $cases]
+if {[llength $selected] > 0} {
+    set names [lmap case $cases {string cat [lindex $case 0] : [lindex $case 3]}]
+    set unknown [lmap item $selected {expr {$item in $names ? [continue] : $item}}]
+    if {[llength $unknown] > 0} {
+        puts stderr "crossings: no case [join $unknown {, }]; the cases are [join $names {, }]"
+        puts stderr $usage
+        exit 2
+    }
+    set cases [lmap case $cases {
+        expr {"[lindex $case 0]:[lindex $case 3]" in $selected ? $case : [continue]}
+    }]
+}
+
+file delete -force $runs
+file mkdir [file join $runs config] [file join $runs cases]
+set configs [dict create]
+set config_errors [dict create]
+foreach key [dict keys $projects] {
+    set generated [file join $runs config crossings_$key.toml]
+    dict set configs $key $generated
+    if {[catch {WriteText $generated [Configuration $key]} message]
+        || [catch {exec $signoff validate $generated 2>@1} message]} {
+        dict set config_errors $key [lindex [split [string trim $message] \n] end]
+    }
+}
 
 proc CaseName {case} {
     lassign $case block key bench crossing
@@ -313,12 +335,17 @@ set order [lmap crossing $crossings {lindex $crossing 0}]
 set figure_text ""
 foreach block $blocks {
     lassign $block name key bench names
+    if {$name ni [lmap case $cases {lindex $case 0}]} {
+        append figure_text "\n\n### $bench\n\nNot run this time."
+        continue
+    }
     if {![dict exists $figure_tables $bench]} {
         append figure_text "\n\n### $bench\n\nNo run of $bench completed."
         continue
     }
     set table [dict get $figure_tables $bench]
-    set columns [lmap crossing $order {expr {$crossing in $names ? $crossing : [continue]}}]
+    set ran [lmap case $cases {expr {[lindex $case 0] eq $name ? [lindex $case 3] : [continue]}}]
+    set columns [lmap crossing $order {expr {$crossing in $ran ? $crossing : [continue]}}]
     set lines {}
     foreach figure [dict keys $table] {
         set line [list $figure]
@@ -336,6 +363,10 @@ if {$cpu_known} {
     append cpu_line [format ", and %.1f CPU minutes." [expr {$cpu_total / 60.0}]]
 } else {
     append cpu_line ". The CPU time of some runs was not recorded."
+}
+if {[llength $cases] < $all_cases} {
+    append cpu_line [format " This run covers %d of the %d cases, those chosen on the command\
+        line (%s), so it is not a whole record." [llength $cases] $all_cases [join $selected {, }]]
 }
 
 set text [string trim [subst {
@@ -377,8 +408,14 @@ voltage across any pair of the follower's terminals over the run) is held to the
 line_high_follower_rating. The keeper's own figure (keeper_stress_v) and the figures that compare
 the first read with the second are not judged.
 
-The read, bright, noise and offset benches and the sequencer's own tests are not run at any
-crossing.
+The read bench runs the column's reads of 0, 100 and 1000 e- at gain 8, with the bench's
+reference vref at 0.8 V, at ss_hot, ff_hot_2v97 and ss_cold_3v63, the last because the line_high
+bench's follower pair is largest there. Its rows are the specification's read_ratio (9.8 to
+10.2), read_time and follower_rating. The rows that the specification states at tt alone
+(read_ratio_typical, read_time_typical and column_power, among others) are left out of the
+generated configurations, because a run at a named corner judges every row of its bench there.
+
+The bright, noise and offset benches and the sequencer's own tests are not run at any crossing.
 
 ## Results
 
