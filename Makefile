@@ -4,6 +4,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/column.toml
 CORE_CONFIG := signoff/column_core.toml
 
+# The records' generators take several cores for up to an hour, so every checkout on the machine
+# waits on this one lock and runs them one at a time.
+RECORDS_LOCK ?= /tmp/dunlin-records.lock
+
 .PHONY: all va gds read test follower-sweep cosim-variants crossings clean
 
 all: sequencer va gds benches/read_save.inc
@@ -35,15 +39,16 @@ read: all
 follower-sweep:
 	tclsh benches/follower/sweep.tcl build/follower doc/follower_sweep.md doc/follower_sweep.png
 
-# Read and gain64 benches over a fixed list of gain codes and charges at tt, three ngspice runs at
-# a time (about half an hour); writes doc/cosim_variants.md and is not part of test
+# Read bench over a fixed list of gain codes and charges and the gain64 bench at every gain code,
+# at tt, RECORD_PARALLEL ngspice runs at a time (4 unless set, about an hour); writes
+# doc/cosim_variants.md and is not part of test
 cosim-variants: all
-	SIGNOFF=$(SIGNOFF) tclsh benches/cosim_variants.tcl build/cosim_variants doc/cosim_variants.md
+	SIGNOFF=$(SIGNOFF) flock $(RECORDS_LOCK) tclsh benches/cosim_variants.tcl build/cosim_variants doc/cosim_variants.md
 
 # Shortest bench of each block at the crossings of the specification's ranges, three ngspice runs
-# at a time (about 35 minutes); writes doc/crossings.md and is not part of test
+# at a time (about 40 minutes); writes doc/crossings.md and is not part of test
 crossings: sequencer va gds
-	SIGNOFF=$(SIGNOFF) tclsh benches/crossings/crossings.tcl build/crossings doc/crossings.md
+	SIGNOFF=$(SIGNOFF) flock $(RECORDS_LOCK) tclsh benches/crossings/crossings.tcl build/crossings doc/crossings.md
 
 test: all
 	tclsh tests/measure/run.tcl

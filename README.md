@@ -190,9 +190,13 @@ The tests, which CI runs (measurement tests, the sequencer's bench and reset tes
     make test
 
 Records kept outside CI: `make follower-sweep` (doc/follower_sweep.md), `make cosim-variants`
-(doc/cosim_variants.md, the co-simulated benches at other gain codes and charges) and
-`make crossings` (doc/crossings.md, the shortest bench of each block at the crossings of the
-specification's ranges).
+(doc/cosim_variants.md, the read bench at other gain codes and charges and the gain64 bench's
+closed-loop gain at every gain code) and `make crossings` (doc/crossings.md, the shortest bench of
+each block and the read at the crossings of the specification's ranges). The two generators wait
+on one lock (RECORDS_LOCK, /tmp/dunlin-records.lock unless set), so one record runs on the
+machine at a time whichever checkout starts it. RECORD_PARALLEL sets how many runs
+cosim-variants makes at once (4 unless set). Either script, called with a few case names after
+its two folders, runs only those (see its usage line) and says so in its document.
 
 ## Layout of the tree
 
