@@ -461,6 +461,37 @@ test netlist_bad_input {
     raises {netlist::mos_pairs [netlist::flatten $short short x {a b 0}] sg13_hv_nmos} "*has 3 terminals, not 4"
 }
 
+# Pre-layout geometry
+
+source [file join $root benches measure pre_layout.tcl]
+
+test pre_layout_every_device {
+    set text "X1 d g s b sg13_hv_nmos w=1u l=0.45u pre_layout=0\nX2 d g s b sg13_lv_pmos w=0.3u PRE_LAYOUT = 0 l=0.13u\nX3 a b cap_cmim w=6u l=6u\n"
+    same [pre_layout::whole_model $text] "X1 d g s b sg13_hv_nmos w=1u l=0.45u pre_layout=1\nX2 d g s b sg13_lv_pmos w=0.3u pre_layout=1 l=0.13u\nX3 a b cap_cmim w=6u l=6u\n"
+}
+
+test pre_layout_none_in_netlist {
+    raises {pre_layout::whole_model "X1 d g s b sg13_hv_nmos w=1u l=0.45u\n"} "*holds no pre_layout=0"
+    raises {pre_layout::whole_model "X1 d g s b sg13_hv_nmos w=1u l=0.45u pre_layout=1\n"} "*holds no pre_layout=0"
+    raises {pre_layout::whole_model ""} "*holds no pre_layout=0"
+}
+
+test pre_layout_other_value_left {
+    raises {pre_layout::whole_model "X1 d g s b sg13_hv_nmos pre_layout=0\nX2 d g s b sg13_hv_nmos pre_layout=0.0\n"} "*1 with pre_layout=0.0"
+}
+
+test pre_layout_deck_drops_cells {
+    set folder [file join [pwd] build tests pre_layout]
+    file mkdir $folder
+    pre_layout::write_file [file join $folder core.spice] ".subckt core a b\nR1 a b 1k\n.ends core\n"
+    pre_layout::write_file [file join $folder drive.spice] ".subckt drive a\nA1 \[a\] \[b\] image\n.model image d_cosim sim_args=\[\"\$ROOT/image.vvp\"\]\n.ends drive\n"
+    pre_layout::write_file [file join $folder both.spice] ".subckt core a b\n.ends core\n.subckt other a\n.ends other\n"
+    set body ".include core.spice\n.include \"drive.spice\"\n.lib models.lib tt\nX1 n1 n2 core"
+    same [pre_layout::expand $body $folder {core}] [list ".subckt drive a" "A1 \[a\] \[b\] image" ".model image d_cosim sim_args=\[\"$folder/image.vvp\"\]" ".ends drive" "" "X1 n1 n2 core"]
+    raises {pre_layout::expand ".include both.spice" $folder {core}} "*defines cells of the netlist (core) next to other subcircuits"
+    raises {pre_layout::expand ".include missing.spice" $folder {core}} "*no file*"
+}
+
 # Bench post steps, run as signoff runs them
 
 proc post {script folder} {
