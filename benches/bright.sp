@@ -9,7 +9,7 @@ dunlin column: follower terminal pairs for a bright pixel, the select meeting a 
 Vdda vdda 0 {vdd}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
-Vref vref 0 0.8
+Vref vref 0 0.85
 Isf ib_sf 0 1u
 Iota ib_ota 0 3u
 Icas ib_cas 0 1u

@@ -10,7 +10,7 @@ dunlin column: conversion gain at the column line, 0 and 1000 e- through the tra
 Vdda vdda 0 {vdd}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
-Vref vref 0 0.8
+Vref vref 0 0.85
 Isf ib_sf 0 1u
 Iota ib_ota 0 3u
 Icas ib_cas 0 1u

@@ -13,7 +13,7 @@ Vdda vdda 0 PWL(0 0 2u {vdd})
 Vddl vddl 0 PWL(0 0 4u 0 4.5u {vddl})
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
-Vref vref 0 0.8
+Vref vref 0 0.85
 Isf ib_sf 0 1u
 Iota ib_ota 0 3u
 Icas ib_cas 0 1u

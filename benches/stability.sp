@@ -7,7 +7,7 @@ vaz az 0 0
 vazb az_b 0 {vdd}
 vazp azp 0 0
 vazpb azp_b 0 {vdd}
-vref vref 0 0.8
+vref vref 0 0.85
 vselect select 0 {vdd}
 vselectb select_b 0 0
 viso iso 0 0
@@ -92,12 +92,12 @@ foreach k 1 2 3 4 5 6
   if $k eq 1 or $k eq 3 or $k eq 5
     alter vselect dc = $vdd_set
     alter vselectb dc = 0
-    alter vref dc = 0.8
+    alter vref dc = 0.85
     set gain = 1
   else
     alter vselect dc = 0
     alter vselectb dc = $vdd_set
-    alter vref dc = 1.3
+    alter vref dc = 1.55
     set gain = 64
   end
   echo "state $k: $phase at gain $gain"
