@@ -17,11 +17,15 @@ build/va/pinned_pd.osdi: benches/va/pinned_pd.va
 	openvaf $< -o $@
 
 # Drawn core, from the kit's PCells
+# Two KLayout processes that load the kit's PCell library at once can race on its generated
+# modules, so every KLayout build on the machine, from any checkout, takes the same lock.
+KLAYOUT_LOCK ?= /tmp/dunlin-klayout.lock
+
 gds: build/gds/column_core.gds
 
 build/gds/column_core.gds: layout/column_core.py
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd output=$@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock $(KLAYOUT_LOCK) klayout -zz -r $< -rd output=$@
 
 # The read bench saves every net on a transistor terminal of the column; the list is generated
 # from the cells and committed with its generator.
