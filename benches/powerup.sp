@@ -59,7 +59,7 @@ Cnextr outr 0 50f
 .control
 set wr_vecnames
 set wr_singlescale
-tran 10n 40u 0 2n
+tran 10n 39.1u 0 2n
 echo "read_start_0 = 8e-6"
 echo "read_start_1 = 16e-6"
 echo "read_start_2 = 24e-6"
