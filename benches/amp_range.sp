@@ -3,7 +3,7 @@ dunlin column: amplifier output range, open-loop gain against the output level
 
 * supplies and bias
 Vdda vdda 0 {vdd}
-Iota ib_ota 0 3u
+Iota ib_ota 0 2u
 Vaz az 0 0
 Vazb az_b 0 {vdd}
 

@@ -11,7 +11,7 @@ Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
 Vref vref 0 0.85
 Isf ib_sf 0 1u
-Iota ib_ota 0 3u
+Iota ib_ota 0 2u
 Icas ib_cas 0 1u
 
 * Two cases. From 0 to t1 the row is selected while its sense node sits at 0.4 V, as a bright

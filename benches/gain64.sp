@@ -19,7 +19,7 @@ Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
 Vref vref 0 {code < 4 ? 1.55 : 0.85}
 Isf ib_sf 0 1u
-Iota ib_ota 0 3u
+Iota ib_ota 0 2u
 Icas ib_cas 0 1u
 
 * 10 MHz clock, reset and two start pulses

@@ -17,7 +17,7 @@ Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
 Vref vref 0 1.55
 Isf ib_sf 0 1u
-Iota ib_ota 0 3u
+Iota ib_ota 0 2u
 Icas ib_cas 0 1u
 
 * read sequence through 1 kOhm, 2 ns edges

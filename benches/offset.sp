@@ -16,7 +16,7 @@ Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
 Vref vref 0 0.85
 Isf ib_sf 0 1u
-Iota ib_ota 0 3u
+Iota ib_ota 0 2u
 Icas ib_cas 0 1u
 
 * one read with the transfer suppressed, vddl levels through 1 kOhm

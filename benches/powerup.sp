@@ -15,7 +15,7 @@ Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
 Vref vref 0 0.85
 Isf ib_sf 0 1u
-Iota ib_ota 0 3u
+Iota ib_ota 0 2u
 Icas ib_cas 0 1u
 
 * 10 MHz clock once VDDL is up, reset, and four start pulses on rising edges at t0 to t3

@@ -2,7 +2,7 @@
 
 * supplies, bias and control levels
 vsupply vdda 0 {vdd}
-iota ib_ota 0 3u
+iota ib_ota 0 2u
 vaz az 0 0
 vazb az_b 0 {vdd}
 vazp azp 0 0
