@@ -82,6 +82,20 @@ echo "gain_code = $&code"
 echo "read_electrons_0 = 0"
 echo "read_electrons_1 = $&charge_low"
 echo "read_electrons_2 = $&charge"
+* reset level and the amplifier's extremes between the samples of each read
+let k = 0
+while k < 3
+  let n = k + 1
+  meas tran t_reset when v(shr_b)=0.6 fall=$&n
+  meas tran t_signal when v(shs_b)=0.6 fall=$&n
+  meas tran amp_reset find v(amp) at=t_reset
+  meas tran amp_low min v(amp) from=t_reset to=t_signal
+  meas tran amp_high max v(amp) from=t_reset to=t_signal
+  echo "amp_reset_$&k = $&amp_reset"
+  echo "amp_low_$&k = $&amp_low"
+  echo "amp_high_$&k = $&amp_high"
+  let k = k + 1
+end
 wrdata read_wave.txt v(outs) v(outr) v(sn) v(xcol.xcore.xpix_src) v(vsfd) v(col) v(sum) v(amp) v(done)
 * thick-oxide pairs are judged on the 10 ns grid, which keeps the table small
 linearize

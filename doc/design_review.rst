@@ -526,3 +526,63 @@ which moves the reset level at gain 64 by about 80 mV before both samples. Read 
 run the read bench at ss_cold or ff_hot, the powerup, bright, cg or offset benches, or noise at tt
 and ss_cold on the changed tree, and did not simulate either proposed fix. The keeper capacitor was
 added after the review and run in the line_high bench alone before the whole run.
+
+Review rows of the third revision of the plan
+---------------------------------------------
+
+The plan's review of its third revision listed five faults. This is where each stands in the
+column as built, with the output reset to a reference. Figures are from the clean-clone CI run
+named in the README unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - Read noise on the kit's whole device model and gain 64 need the same interval at ff_hot:
+       the stand-in reaches 3.0 e- only with Ts of at most about 1.67 us, while gain 64 needs at
+       least 1.54 to 1.65 us to settle.
+     - blocker
+     - Not mended yet. Ts stays 2.0 us. With the output reset to 1.55 V at gain 64, signoff's
+       extraction settles gain 64 within 0.7 % at every corner at 2 uA. A faster loop (2.5 and
+       3 uA) was tried and passes more of the follower's white noise: read noise on signoff's
+       extraction reaches 3.01 and 3.05 e- at ff_hot (design note on the output reference). The
+       interval's budget against both rows is still to be made.
+     - stand-in rows read_noise_pre_layout and gain64_accuracy_pre_layout at ff_hot, both in
+       signoff/pending with their figures.
+   * - The reset-level window left out the line's residual when iso closes and the crossing ff,
+       105 C, 2.97 V, where no fixed level serves both gain 8 and gain 64.
+     - major
+     - The output starts each read at the bench reference vref, chosen by gain code: 1.55 V at
+       codes 0 to 3 and 0.85 V at codes 4 to 63. The window is stated from the amplifier's own DC
+       sweep at the three corners and four crossings, each edge with the gain that uses it, a
+       2 mV residual counted and the pedestal of the worse extraction (design note on the output
+       reference).
+     - amp_range bench at every corner; gain64 bench prints the reset level (amp_reset_K) and the
+       output's extremes between the samples; make crossings runs the read bench at ff_hot_2v97
+       and ss_hot and the gain64 bench at ff_hot_2v97.
+   * - Plates that leave the reference on az and rejoin amp on az_b overlap by about 1 ns and tie
+       amp to the reference while the reset switch still ties it to sum.
+     - major
+     - Break-before-make from the sequencer: the reference switch and the reset switch open on
+       az, and the plates rejoin amp on azp, one clock later.
+     - sequencer bench (azp's window, and a failure whenever azp is low while az is high), gain64
+       bench (amp_reset_K at every corner), stability bench (the reset states with the plates on
+       vref).
+   * - The stand-in judged only noise and conversion gain, while the pre-layout geometry moves the
+       dark pedestal, the gate current's drift and the photodiode node.
+     - major
+     - Command benches run the cg, noise, gain64 and read decks on the extracted core with
+       pre_layout=1 and nothing else changed, each judged by an own row with the
+       specification's limit where it binds.
+     - rows conversion_gain_pre_layout (every corner), read_noise_pre_layout and
+       gain64_accuracy_pre_layout (ff_hot), read_ratio_pre_layout (tt).
+   * - CI cannot reach 30 minutes by splitting its longest run, and the stand-in adds runs.
+     - major
+     - CI is budgeted in CPU minutes from a clean-clone run. The offset bench's 30 samples are
+       driven from sources at the sequencer's timing instead of the co-simulation, which the
+       read bench covers at every corner.
+     - the clean-clone CI run in the README, with each bench's time.

@@ -12,7 +12,7 @@ transfer pulse, bottom-plate double sampling and level shifters that lift the 1.
 pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from a 10 MHz clock.
 
 ```
- vddl pulses -> level shifters -> rst tx iso sel col_en az shr_b shr_t shs_b shs_t g[5:0]  (vdda levels)
+ vddl pulses -> level shifters -> rst tx iso sel col_en az azp shr_b shr_t shs_b shs_t g[5:0]  (vdda levels)
                                          |
   photodiode -tx-+             vsfd      |
   (bench)        sn -- SF (lv PMOS) -- sel -- col --+-- iso --+-- Cin --+-- OTA --+-- CDS --> outs, outr
@@ -122,10 +122,10 @@ netlist.
 | line keeper | cells/column.spice | a dummy row selected whenever the column's row is not, follower gate on vrst, so the line never rises to VDDA; 60 fF on its node against the select's kick |
 | column source | cells/csrc.spice | cascoded PMOS mirror, 1 uA from ib_sf = 1 uA, a 5.5 uA boost while rst, col_en and the row select are high, mirror gate held on a MIM capacitor while az is low, steered into vsfd while disabled, line clamped to vsfd |
 | amplifier | cells/ota.spice | cascoded common source with two-level cascodes, 20 uA branch from ib_ota = 2 uA, NMOS reset switch (a cell of its own) with a half-size dummy |
-| gain array | cells/gain_array.spice | input switch opened by iso, a 0.95 pF MIM load on the input plate, 64 unit MIM caps in, 1 + 63 switched units in feedback, gain 64/(1 + code), deselected banks tied to amp, a 0.5 pF load on amp during reset |
+| gain array | cells/gain_array.spice | input switch opened by iso, a 0.95 pF MIM load on the input plate, 64 unit MIM caps in, 1 + 63 switched units in feedback, gain 64/(1 + code), deselected banks tied to the feedback plates, the feedback plates on vref while az is high and back on amp when azp falls, a 0.5 pF load on amp during reset |
 | double sampling | cells/cds.spice | two 0.22 pF MIM caps, top-plate transmission gates, bottom-plate switches to ground |
 | level shifter | cells/level_shift.spice | cross-coupled, MIM caps that make it power up with its output low, edges of a few ns |
-| sequencer | rtl/sequencer.sv | 7-bit counter and registered window compares from a 10 MHz clock, 65 clocks a read; while idle, tx follows the shutter input (the row's electronic shutter) |
+| sequencer | rtl/sequencer.sv | 7-bit counter and registered window compares from a 10 MHz clock, 65 clocks a read, azp one clock after az; while idle, tx follows the shutter input (the row's electronic shutter) |
 | drawn core | layout/column_core.py | pixel, column source and amplifier as one cell, matched rows with dummies, the amplifier's output and summing buses at the two ends of its input row, every port labelled on metal (sel_b included, for the boost's select switch) |
 
 ## Read timing
@@ -137,6 +137,7 @@ Clocks of 100 ns from the start pulse; each pulse is high over the window given.
 | sel, col_en | 0 | 65 | row selected, column source on |
 | rst | idle | 10 | the column source's boost runs while rst is high and the row is selected |
 | az | idle | 25 | amplifier reset; the column source's mirror gate is held from here on |
+| azp | idle | 26 | feedback plates on vref; they rejoin amp one clock after az falls, so the two paths never overlap |
 | shr_t, shr_b | 26, idle | 41, 40 | reset sample taken when shr_b falls at 40 |
 | iso | 41 | 47 | input capacitor parted from the line |
 | tx | 42 | 45 | transfer |
@@ -156,8 +157,9 @@ the previous read has ended).
 | vddl | supply | 1.2 V | level-shifter input side |
 | pd | inout | | photodiode node, driven by the bench charge model |
 | vrst, vsfd | input | 1.1 V, 0.7 V | reset drain and follower drain references |
+| vref | input | 1.55 V at codes 0 to 3, 0.85 V at codes 4 to 63 | amplifier output level at the start of each read |
 | ib_sf, ib_cas, ib_ota | input | 1, 1, 2 uA | bias currents drawn out of the pins by the bench |
-| rst, tx, iso, sel, col_en, az, shr_b, shr_t, shs_b, shs_t | input | vddl logic | sequencer pulses |
+| rst, tx, iso, sel, col_en, az, azp, shr_b, shr_t, shs_b, shs_t | input | vddl logic | sequencer pulses |
 | g0 to g5 | input | vddl logic, static | feedback code, gain 64/(1 + code) |
 | outs, outr | output | 0 to vdda | held signal and reset samples, the result is outs minus outr |
 | sn, col, sum, amp | output | analog | probes of the sense node, line, summing node and amplifier output |
