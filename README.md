@@ -26,42 +26,56 @@ pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from 
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| conversion gain at the column line (cg bench) | >= 35 uV/e- | 188.1 | 183.1 | 190.1 | extracted core |
+| conversion gain at the column line (cg bench) | >= 35 uV/e- | 188.2 | 183.0 | 190.1 | extracted core |
+| the same with the kit's pre-layout geometry (stand-in, own row) | >= 35 uV/e- | 162.9 | 159.5 | 162.1 | stand-in |
 | conversion gain of the drawn core alone (cg bench, column_core.toml) | >= 35 uV/e- | 188.2 | 183.6 | 190.3 | extracted |
-| read noise at gain 64 per photo-electron, estimate from .noise (noise bench) | <= 3 e- rms | 2.24 | 1.92 | 2.94 | extracted core |
-| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.082 |  |  | extracted core |
-| gain-64 error (gain64 bench) | within 3 % | -4.70 | -0.52 | -7.08 | extracted core |
+| read noise at gain 64 per photo-electron, estimate from .noise (noise bench) | <= 3 e- rms | 2.29 | 1.90 | 2.94 | extracted core |
+| the same with the kit's pre-layout geometry (stand-in, own row) | <= 3 e- rms | 2.63 | 2.25 | 3.33 | stand-in |
+| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.062 |  |  | extracted core |
+| gain-64 error (gain64 bench) | within 3 % | -1.35 | -0.92 | -0.64 | extracted core |
+| the same with the kit's pre-layout geometry (stand-in, own row) | within 3 % | -0.82 | -1.94 | -6.73 | stand-in |
 | read time, 0/100/1000 e- at gain 8 (read bench) | <= 20 us | 6.21 | 6.21 | 6.21 | extracted core |
-| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.263 | 10.150 | 10.169 | extracted core |
+| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.266 | 10.151 | 10.181 | extracted core |
+| the same with the kit's pre-layout geometry (stand-in, own row) | 9.8 to 10.2 | 9.984 | 10.069 | 9.778 | stand-in |
 | follower terminal pair over the run (read bench) | <= 1.5 V | 1.06 | 1.11 | 1.06 | extracted core |
-| column power (read bench) | <= 200 uW at tt | 98.9 |  |  | extracted core |
-| amplifier phase margin, lowest of six loop states (stability bench) | >= 60 deg | 76.4 | 69.5 | 75.7 | schematic |
-| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 10.263 | 10.149 | 10.167 | extracted core |
-| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | +0.02 | -0.07 | -0.06 | extracted core |
+| column power (read bench) | <= 200 uW at tt | 99.0 |  |  | extracted core |
+| amplifier phase margin, lowest of six loop states (stability bench) | >= 60 deg | 76.1 | 70.1 | 75.7 | schematic |
+| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 10.266 | 10.151 | 10.181 | extracted core |
+| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | +0.02 | -0.03 | -0.04 | extracted core |
 | follower pair, bright and saturated pixel (bright bench, own row) | <= 1.5 V | 1.18 | 1.24 | 0.94 | extracted core |
 | follower pair, row selected after the line rose with no row selected (line_high bench, own row) | <= 1.5 V | 1.06 | 1.12 | 0.94 | extracted core |
 | line keeper's follower pair (line_high bench, own row) | <= 1.5 V | 0.89 | 1.00 | 0.75 | extracted core |
 | sequencer self-checking bench and reset test (Icarus) | 0 failures, 0 unknown | 0, 0 | | | RTL |
 
-Every figure is from the whole sign-off runs of CI on a clean clone of commit 5481a15, which holds
-the circuits and benches of this tree (`signoff run signoff/column_core.toml`, ended 2026-12-21
-16:36 UTC, and `signoff run signoff/column.toml`, ended 17:19 UTC). "extracted" means the netlist
-extracted from layout/column_core.py; "extracted core" means that netlist for the pixel, column
-source and amplifier, with the other cells (other rows, line keeper, gain array, double sampling,
-level shifters) from their schematics; "schematic" means the schematic of the amplifier and gain
-array alone. No figure is from the model yet. Rows marked "own row" are the project's own, added to
-the locked ones.
+@RUN@
 
-Three rows are missed on the extracted core and are open in signoff/pending with their figures.
-Gain 64 is 4.7 % low at tt and 7.1 % at ff_hot: the dark read moves the line up by 1.3 to 2.7 mV,
-which takes the gain-64 output below its reset level, where the amplifier's gain falls. The
-1000/100 e- ratio of the read and power-up benches is 10.26 at tt, because the coupling between
-the photodiode node and the sense node costs a small signal a larger share than a large one
-(design note on the read ratio). Until this run both rows looked better: the co-simulated benches
-leaked through ngspice's gmin from every node, which hid the gain-64 loss and shifted the ratio
-(design note on the operating point). Read noise is per photo-electron, through the transfer
-gate's efficiency of 0.81 that the noise bench measures. The stretch row (1.5 e- at tt) is missed
-at 2.24 e-.
+"extracted" means the netlist extracted from layout/column_core.py; "extracted core" means that
+netlist for the pixel, column source and amplifier, with the other cells (other rows, line keeper,
+gain array, double sampling, level shifters) from their schematics; "stand-in" means the same with
+pre_layout=1 on every extracted device and nothing else changed; "schematic" means the schematic of
+the amplifier and gain array alone. No figure is from the model yet. Rows marked "own row" are the
+project's own, added to the locked ones.
+
+signoff's extraction writes pre_layout=0 on every device, which in the kit's models shortens the
+thin-oxide overlap and drops the thick-oxide outer fringe on the understanding that the extractor
+adds them back. Magic does not, and the overlap's tunnelling current is lost with it. The stand-in
+rows run the cg, noise, gain64 and read benches on the same netlist with the kit's whole device
+model, and they are held to the specification's limits at every corner.
+
+The amplifier's output starts each read at the bench reference vref: 1.55 V at gains 16 to 64 and
+0.85 V below (design note on the output reference). Before, it started at its input device's
+gate-source voltage, 0.69 to 0.87 V, and the dark read's pedestal took the gain-64 output below the
+range where the amplifier has its gain, which cost gain 64 up to 7 %.
+
+Four rows are missed and open in signoff/pending with their figures. The 1000/100 e- ratio of the
+read and power-up benches is 10.27 at tt, because the coupling between the photodiode node and the
+sense node costs a small signal a larger share than a large one (design note on the read ratio).
+On the stand-in the ratio is 9.78 at ff_hot, read noise is 3.33 e- at ff_hot, and gain 64 is 6.7 %
+low at ff_hot. The last two need the same interval: a faster amplifier settles gain 64 on the
+stand-in (-1.5 % at 3 uA) but passes more of the follower's white noise, and read noise on signoff's
+extraction then exceeds 3 e- at ff_hot. Read noise is per photo-electron, through the transfer
+gate's efficiency (0.81 to 0.82 on signoff's extraction, 0.87 on the stand-in) that the noise bench
+measures. The stretch row (1.5 e- at tt) is missed at 2.29 e-.
 
 The row's photodiode is emptied by its own electronic shutter, a tx pulse while rst is high, before
 every exposure. The bench photodiode's clear is no longer used: on the extracted core a read after
@@ -70,26 +84,27 @@ is left well above that level after tx (design note on the extracted core).
 
 ## Read-noise budget at gain 64
 
-The plan's budget next to the noise bench's per-device listing. Every figure is an estimate from
-.noise of the amplification phase, weighted by the double-sampling transfer with Ts = 2.0 us, and
-is on the extracted core, referred to charge on the sense node. The listing is from CI's run of
-commit 216bea3, with vsfd at 0.5 V; it has not been regrouped since. In the run named above, with
-vsfd at 0.7 V, the totals per electron on the sense node are 1.81, 1.56 and 2.39 e- at tt,
-ss_cold and ff_hot (read_noise_sn_e), and the follower's gate current is 64, 22 and 182 fA.
-Devices are grouped by block; a group is the root-sum-square of its devices.
+The plan's budget next to the noise bench's per-device listing, on signoff's extraction at tt and
+ff_hot and on the stand-in at ff_hot. Every figure is an estimate from .noise of the amplification
+phase, weighted by the double-sampling transfer with Ts = 2.0 us, referred to charge on the sense
+node (the bench's listing per photo-electron times its transfer efficiency). The listing is from
+the clean-clone CI run of commit 7911765, whose circuits and noise benches are those of this tree.
+Devices are grouped by the nets they connect to, and a group is the root-sum-square of its devices.
+The listing covers the twelve largest devices, so the smallest are left out.
 
-| source | plan, tt | noise bench, tt | plan, ff_hot | noise bench, ff_hot |
-|---|---|---|---|---|
-| follower (noise charge and gate shot noise) | 1.9 | 1.80 | 2.6 | 2.45 |
-| column source (mirror, reference, switches) | 0.4 | 0.08 | 0.5 | 0.10 |
-| amplifier | 0.5 | 0.19 | 0.6 | 0.22 |
-| select, tx, rst | (in the line above) | 0.06 | (in the line above) | 0.33 |
-| input switch, gain array, double sampling, level shifters | (in the line above) | 0.04 | (in the line above) | 0.04 |
-| total | 2.0 | 1.81 | 2.7 | 2.48 |
+| source | plan, tt | extracted core, tt | plan, ff_hot | extracted core, ff_hot | stand-in, ff_hot |
+|---|---|---|---|---|---|
+| follower (noise charge and gate shot noise) | 1.9 | 1.84 | 2.6 | 2.38 | 2.86 |
+| column source (mirror) | 0.4 | 0.09 | 0.5 | 0.10 | 0.12 |
+| amplifier (reference, input device, load) | 0.5 | 0.21 | 0.6 | 0.23 | 0.28 |
+| tx, rst, select | (in the line above) | 0.07 | (in the line above) | 0.33 | 0.32 |
+| input switch | (in the line above) | 0.04 | (in the line above) | 0.04 | 0.05 |
+| total per sense-node electron | 2.0 | 1.86 | 2.7 | 2.41 | 2.89 |
+| transfer efficiency | | 0.813 | | 0.822 | 0.869 |
+| total per photo-electron | | 2.29 | | 2.94 | 3.33 |
 
-The follower's DC gate current in the same runs: 52 fA at tt and 109 fA at ff_hot. The listing
-covers the twelve largest devices; the groups are taken from it, so the smallest devices are left out.
-The extracted devices are grouped by the nets they connect to.
+The follower's DC gate current in the same runs is 64 fA at tt and 182 fA at ff_hot on signoff's
+extraction, and 363 fA at ff_hot on the stand-in.
 
 The follower's line holds both its noise charge (vn C_T / q) and the shot noise of its gate
 current, which the kit's model carries in .noise. The follower sweep (make follower-sweep,
@@ -99,13 +114,14 @@ at ff_hot, with the conversion gain down to 133 uV/e-, so the follower stays at 
 
 ![1000 e- read at gain 8, tt](doc/read_1000e_tt.png)
 
-The plot is the 1000 e- read at tt of the earlier run on the schematic core, drawn by
-doc/plot_read.tcl; it has not been redrawn for the extracted core and the shutter. The line rises
-from its 0.5 V clamp with the boost current, the sense node drops by the rst feedthrough when rst
-opens at 1 us, and the line settles with it at 1 uA. While tx is high (4.2 to 4.5 us) the sense
-node is lifted by the transfer gate and the line follows slowly; iso keeps the amplifier at its
-reset level until 4.7 us. The amplifier then settles at its signal level before the signal
-sample at 6.0 us, and outr and outs hold the two samples.
+The plot is the 1000 e- read at tt of the read bench on the extracted core (`signoff sim
+signoff/column.toml read --corner tt` on commit d40dc0f), drawn by doc/plot_read.tcl. The line
+rises with the boost current while rst is high, the sense node drops by the rst feedthrough when
+rst opens at 1 us, and the line settles with it at 1 uA. amp sits at the input device's level
+while az is high and moves to vref (0.85 V at gain 8) when azp falls at 2.6 us. While tx is high
+(4.2 to 4.5 us) the sense node is lifted by the transfer gate and the line follows; iso keeps the
+amplifier at its reset level until 4.7 us. The amplifier then settles at its signal level before
+the signal sample at 6.0 us, and outr and outs hold the two samples.
 
 The drawn core (pixel, column source and amplifier, 75 x 82 um) is written by layout/column_core.py
 with the kit's PCells; signoff/column_core.toml checks its DRC and LVS and simulates its extracted
