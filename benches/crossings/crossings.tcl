@@ -409,7 +409,7 @@ line_high_follower_rating. The keeper's own figure (keeper_stress_v) and the fig
 the first read with the second are not judged.
 
 The read bench runs the column's reads of 0, 100 and 1000 e- at gain 8, with the bench's
-reference vref at 0.8 V, at ss_hot, ff_hot_2v97 and ss_cold_3v63, the last because the line_high
+reference vref at 0.85 V, at ss_hot, ff_hot_2v97 and ss_cold_3v63, the last because the line_high
 bench's follower pair is largest there. Its rows are the specification's read_ratio (9.8 to
 10.2), read_time and follower_rating. The rows that the specification states at tt alone
 (read_ratio_typical, read_time_typical and column_power, among others) are left out of the

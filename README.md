@@ -216,6 +216,10 @@ machine at a time whichever checkout starts it. RECORD_PARALLEL sets how many ru
 cosim-variants makes at once (4 unless set). Either script, called with a few case names after
 its two folders, runs only those (see its usage line) and says so in its document.
 
+## CI time
+
+@CITIME@
+
 ## Layout of the tree
 
 | folder | contents |

@@ -37,8 +37,9 @@ charge that the reset switch and XMref leave on the summing node and the plates.
 
 The amp_range bench sweeps the amplifier alone (schematic, ib_ota 2 uA) with a DC loop that moves
 sum until amp sits at each level from 0.1 V to VDDA - 0.1 V, and takes the open-loop gain from the
-two slopes. It runs at the three corners in CI. The other columns were run with `signoff sim
-signoff/column.toml amp_range --corner CORNER --at ...` on the same tree.
+two slopes. No row judges it, so `signoff run` leaves it out. The figures below are from `signoff
+sim signoff/column.toml amp_range --corner CORNER`, with `--at temp=...` and `--at vdd=...` for the
+crossings, on commit 7911765.
 
 | corner | gain at least 76 dB for amp in | at least 66 dB | input device's own level |
 |---|---|---|---|
