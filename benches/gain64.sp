@@ -5,7 +5,7 @@ dunlin column: closed-loop gain at gain 64 from 0 and 50 e- reads
 .include benches/sequencer_drive.spice
 
 .param q=1.602e-19
-.param t0=4u t1=12u
+.param tw=4u t0=12u t1=20u
 
 * gain code and the charge of the signal read, which signoff sim --at can set
 .param code=0 charge=50
@@ -17,15 +17,18 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
-Vref vref 0 {code < 4 ? 1.55 : 0.85}
+.param vref_high=1.4 vref_low=0.85
+Vref vref 0 {code < 4 ? vref_high : vref_low}
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u
 
-* 10 MHz clock, reset and two start pulses
+* 10 MHz clock, reset and three start pulses: a read that warms up the sample capacitors, then
+* the dark and the signal reads
 Vclk clk 0 PULSE(0 {vddl} 100n 2n 2n 48n 100n)
 Vreset reset_n 0 PWL(0 {vddl} 10n {vddl} 12n 0 150n 0 152n {vddl})
-Vstart start 0 PWL(0 0 {t0-52n} 0 {t0-50n} {vddl} {t0+50n} {vddl} {t0+52n} 0
+Vstart start 0 PWL(0 0 {tw-52n} 0 {tw-50n} {vddl} {tw+50n} {vddl} {tw+52n} 0
++ {t0-52n} 0 {t0-50n} {vddl} {t0+50n} {vddl} {t0+52n} 0
 + {t1-52n} 0 {t1-50n} {vddl} {t1+50n} {vddl} {t1+52n} 0)
 Vtxen tx_en 0 {vddl}
 XSEQ clk reset_n start tx_en shutter rst tx iso sel col_en az azp shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
@@ -46,7 +49,8 @@ Rg5 gs5 g5 1k
 
 * photodiode: shutter reset and exposure before each read
 XPD pd clr 0 photodiode
-Vshutter shutter 0 PWL(0 0 {t0-1.5u} 0 {t0-1.49u} {vddl} {t0-1.2u} {vddl} {t0-1.19u} 0
+Vshutter shutter 0 PWL(0 0 {tw-1.5u} 0 {tw-1.49u} {vddl} {tw-1.2u} {vddl} {tw-1.19u} 0
++ {t0-1.5u} 0 {t0-1.49u} {vddl} {t0-1.2u} {vddl} {t0-1.19u} 0
 + {t1-1.5u} 0 {t1-1.49u} {vddl} {t1-1.2u} {vddl} {t1-1.19u} 0)
 Vclr clr 0 0
 Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {charge*q/0.1u} {t1-0.89u} {charge*q/0.1u} {t1-0.88u} 0)
@@ -59,13 +63,13 @@ Cnextr outr 0 50f
 
 .control
 * the largest step stays below the sequencer's output delay
-tran 10n 20u 0 2n
+tran 10n 28u 0 2n
 echo "gain_code = $&code"
 echo "signal_electrons = $&charge"
 * the line is taken where each bottom-plate switch opens, which is where each sample is taken
 let k = 0
 while k < 2
-  let n = k + 1
+  let n = k + 2
   meas tran t_reset when v(shr_b)=0.6 fall=$&n
   meas tran t_signal when v(shs_b)=0.6 fall=$&n
   meas tran col_reset find v(col) at=t_reset

@@ -19,7 +19,8 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
-Vref vref 0 {code < 4 ? 1.55 : 0.85}
+.param vref_high=1.4 vref_low=0.85
+Vref vref 0 {code < 4 ? vref_high : vref_low}
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

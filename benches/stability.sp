@@ -97,7 +97,7 @@ foreach k 1 2 3 4 5 6
   else
     alter vselect dc = 0
     alter vselectb dc = $vdd_set
-    alter vref dc = 1.55
+    alter vref dc = 1.4
     set gain = 64
   end
   echo "state $k: $phase at gain $gain"
