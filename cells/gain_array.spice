@@ -93,7 +93,7 @@ XCfix sum fb cap_cmim w=2u l=2u  $ unit, gain 64 at code 0
 * reference switch opens with az, and the plates rejoin amp only when azp falls one clock later.
 * If the two paths overlapped, amp would be tied to vref and sum at once and the summing node
 * would keep the error, multiplied by the noise gain.
-XMref fb az vref vss sg13_hv_nmos w=0.6u l=0.45u ng=1  $ small for little charge on fb, 3 to 8 kOhm at vref up to 1.55 V
+XMref fb az vref vss sg13_hv_nmos w=0.6u l=0.45u ng=1  $ small for little charge on fb, 3 to 8 kOhm at the references used
 XMfbn fb azp_b amp vss sg13_hv_nmos w=4u l=0.45u ng=1  $ about 1 kOhm, in series with 0.4 pF at gain 1
 XMfbp fb azp amp vdda sg13_hv_pmos w=8u l=0.4u ng=1  $ carries the upper half of amp's swing
 

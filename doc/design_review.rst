@@ -546,17 +546,17 @@ named in the README unless a row says otherwise.
        the stand-in reaches 3.0 e- only with Ts of at most about 1.67 us, while gain 64 needs at
        least 1.54 to 1.65 us to settle.
      - blocker
-     - Not mended yet. Ts stays 2.0 us. With the output reset to 1.55 V at gain 64, signoff's
-       extraction settles gain 64 within 0.7 % at every corner at 2 uA. A faster loop (2.5 and
-       3 uA) was tried and passes more of the follower's white noise: read noise on signoff's
-       extraction reaches 3.01 and 3.05 e- at ff_hot (design note on the output reference). The
-       interval's budget against both rows is still to be made.
+     - Not mended yet. Ts stays 2.0 us. With the output reset to 1.4 V at gain 64, signoff's
+       extraction meets gain 64 at every corner at 2 uA. A faster loop (2.5 and 3 uA) was tried
+       and passes more of the follower's white noise: read noise on signoff's extraction reaches
+       3.01 and 3.05 e- at ff_hot (design note on the output reference). The interval's budget
+       against both rows is still to be made.
      - stand-in rows read_noise_pre_layout and gain64_accuracy_pre_layout at ff_hot, both in
        signoff/pending with their figures.
    * - The reset-level window left out the line's residual when iso closes and the crossing ff,
        105 C, 2.97 V, where no fixed level serves both gain 8 and gain 64.
      - major
-     - The output starts each read at the bench reference vref, chosen by gain code: 1.55 V at
+     - The output starts each read at the bench reference vref, chosen by gain code: 1.4 V at
        codes 0 to 3 and 0.85 V at codes 4 to 63. The window is stated from the amplifier's own DC
        sweep at the three corners and four crossings, each edge with the gain that uses it, a
        2 mV residual counted and the pedestal of the worse extraction (design note on the output
@@ -586,3 +586,57 @@ named in the README unless a row says otherwise.
        driven from sources at the sequencer's timing instead of the co-simulation, which the
        read bench covers at every corner.
      - the clean-clone CI run in the README, with each bench's time.
+
+Review of the output reference
+------------------------------
+
+One reviewer read the specification, the plan's third revision and the design note on the output
+reference, then worked cases through the change as built: the 100 ns with the amplifier open
+between az and azp, the charge that XMref and the plate switch leave at each gain code, the
+deselected banks on fb, idle and power-up, vref's own noise, the reference levels against the
+output range, the stability bench's states and the sequencer's new edge. It ran reduced decks of
+the amplifier, gain array and double sampling at six corners and crossings, and the whole column
+on the extracted core at ss, 105 C with sources in place of the sequencer. It did not run the
+noise, read, power-up, offset or stand-in benches. The review was made on the tree with the
+reference at 1.55 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - Gain 64 misses its row at ss, 105 C, 3.3 V: -3.26 % in the crossings record. The line is
+       still about 38 mV above its settled level when iso closes, the output dips and has not
+       recovered by the signal sample, and the recovery depends on the reference (in the
+       reviewer's deck +0.27 % at 1.3 V, -1.52 % at 1.55 V).
+     - major
+     - The gain-64 reference is chosen from the settled gain at both hot corners as well as from
+       the DC window: 1.4 V, which gives -1.52 % at ss, 105 C and -0.31 % at ff_hot with the
+       warm-up read below (design note on the output reference). The line's own settling before
+       iso closes is left to the interval's budget.
+     - make crossings (gain64 at ss_hot), gain64 bench at every corner.
+   * - The gain64 bench's dark read was the first read after the operating point, with the sample
+       capacitors still holding their power-up charge; two dark reads at ss, 105 C differed by
+       4.4 mV, about 0.8 % of the gain-64 signal.
+     - minor
+     - A read before the dark read in the gain64 bench. The read bench keeps its reads from idle,
+       because the same change moved its ratio at tt by 0.001.
+     - gain64 bench; read bench at tt with and without the warm-up read (10.267 and 10.266).
+   * - The design note gave gain 64 within 0.7 % at every corner, where CI's run gave -1.35 % at
+       tt, and a reset level of the reference plus 45 mV, where the crossings show up to 125 mV.
+     - minor
+     - The note was corrected, and the window now says where the offset goes.
+     - design note on the output reference.
+   * - The comment on XMref said that vref stays below 1.5 V.
+     - minor
+     - Comment corrected. The switch's on-resistance is 3 to 8 kOhm over the references used.
+     - gain_array.spice.
+
+The reviewer found the other cases sound: the amplifier never reached a rail between az and azp,
+the level at the reset sample was the same with a 100 ns and a 1 us gap, no charge left the
+summing node when the plates rejoined amp, the deselected banks hold no charge in reset, vref's
+value is stored on the feedback capacitors when az falls and is common to both samples, and with
+VDDL absent the plate switch conducts and the summing node floats as it did before the change.

@@ -62,7 +62,7 @@ adds them back. Magic does not, and the overlap's tunnelling current is lost wit
 rows run the cg, noise, gain64 and read benches on the same netlist with the kit's whole device
 model, and they are held to the specification's limits at every corner.
 
-The amplifier's output starts each read at the bench reference vref: 1.55 V at gains 16 to 64 and
+The amplifier's output starts each read at the bench reference vref: 1.4 V at gains 16 to 64 and
 0.85 V below (design note on the output reference). Before, it started at its input device's
 gate-source voltage, 0.69 to 0.87 V, and the dark read's pedestal took the gain-64 output below the
 range where the amplifier has its gain, which cost gain 64 up to 7 %.
@@ -173,7 +173,7 @@ the previous read has ended).
 | vddl | supply | 1.2 V | level-shifter input side |
 | pd | inout | | photodiode node, driven by the bench charge model |
 | vrst, vsfd | input | 1.1 V, 0.7 V | reset drain and follower drain references |
-| vref | input | 1.55 V at codes 0 to 3, 0.85 V at codes 4 to 63 | amplifier output level at the start of each read |
+| vref | input | 1.4 V at codes 0 to 3, 0.85 V at codes 4 to 63 | amplifier output level at the start of each read |
 | ib_sf, ib_cas, ib_ota | input | 1, 1, 2 uA | bias currents drawn out of the pins by the bench |
 | rst, tx, iso, sel, col_en, az, azp, shr_b, shr_t, shs_b, shs_t | input | vddl logic | sequencer pulses |
 | g0 to g5 | input | vddl logic, static | feedback code, gain 64/(1 + code) |

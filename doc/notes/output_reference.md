@@ -14,9 +14,11 @@ the feedback array (node fb in gain_array.spice) sit on the bench reference vref
 instead of on amp. When az falls, the reset switch and XMref open together. One clock later azp
 falls and the plates rejoin amp through the transmission gate XMfbn/XMfbp. The charge on the
 feedback capacitors then sets amp to vref, so a read starts at the reference and no longer at the
-input device's level. Between az and azp the amplifier runs open loop for 100 ns and may swing to
-a rail. The summing node's charge is kept, so amp comes back to vref when the plates rejoin, and
-everything left from this step is common to both samples.
+input device's level. Between az and azp the amplifier runs open loop for 100 ns, and amp moves
+by 0.1 to 0.6 V without reaching a rail. The summing node's charge is kept, so amp comes back to
+vref when the plates rejoin, and everything left from this step is common to both samples. A
+reduced deck of the amplifier, gain array and double sampling gave the same level at the reset
+sample with a gap of 100 ns or of 1 us, and 0.26 to 0.53 V lower with a gap of 1 ns.
 
 The one-clock gap is there because the level shifters' complementary outputs overlap by about
 1 ns. If the plates rejoined amp on az_b, amp would be tied to vref and to sum at once for that
@@ -24,8 +26,10 @@ nanosecond, and the summing node would keep the error multiplied by the noise ga
 0.13 V on the gain-64 reset level). The sequencer's self-checking bench counts a failure whenever
 azp is low while az is high, and checks that azp falls exactly one clock after az.
 
-The reset level seen in the gain64 bench is the reference plus about 45 mV at gain 64, from the
-charge that the reset switch and XMref leave on the summing node and the plates.
+At gain 64 the reset level is above the reference by the charge that the reset switch and XMref
+leave on the summing node and the plates: 40 to 60 mV at the locked corners and up to 130 mV at
+ss, 105 C (gain64 bench, amp_reset_K). At gain 8 it is under 10 mV (read bench). The window below
+leaves room for it, as it only moves the output up, away from the bottom edge.
 
 | signal | high from | to |
 |---|---|---|
@@ -76,15 +80,35 @@ largest seen on each. The window below is where both extractions fit.
 | ff, -40 C, 3.3 V | 0.54 to 1.39 V | 1.21 to 2.38 V |
 
 No single level serves both gains at the hot, low-supply crossings, so the reference depends on the
-gain code. We use 1.55 V at codes 0 to 3 (gains 64 to 16), whose dark pedestal needs the room below,
-and 0.85 V at codes 4 to 63, whose signal needs the room above. Both sit inside every row of the
-table. The benches set vref this way, and the datasheet gives the same rule.
+gain code: a higher level at codes 0 to 3 (gains 64 to 16), whose dark pedestal needs the room
+below, and a lower one at codes 4 to 63, whose signal needs the room above. We use 0.85 V for the
+low gains.
+
+The DC window alone puts the gain-64 level anywhere from 1.36 to 1.89 V. Inside it, the level also
+sets how fast the output recovers after iso closes, and the two hot corners pull in opposite
+directions. gain64 bench, 2 uA, runs of this tree with only the reference changed:
+
+| reference at gain 64 | ff_hot | ss, 105 C, 3.3 V |
+|---|---|---|
+| 1.3 V | -2.46 % | -1.34 % |
+| 1.4 V | -1.29 % | -2.38 % |
+| 1.55 V | -0.64 % | -3.26 % |
+| 1.4 V, with a warm-up read (as now) | -0.31 % | -1.52 % |
+
+At ss, 105 C the line is still about 38 mV above its settled level when iso closes, so the output
+first dips by 0.4 to 0.7 V and then recovers, and that recovery is slower the higher it starts. We
+use 1.4 V, inside the window with 40 mV above its floor. The benches set vref this way, and the
+datasheet gives the same rule. The last row is the bench as it now stands: its dark read used to
+be the first read after the operating point, when the sample capacitors still held their
+power-up charge, so a read now comes before it. The same warm-up read moved the read bench's ratio
+at tt by 0.001, so the read bench keeps its reads from idle.
 
 ## Amplifier current
 
 The plan expected the gain-64 loop to get faster with more current once its output sits where its
 gain is high. We tried 2, 2.5 and 3 uA at ff_hot, each on copies of this tree's run folders with
-only ib_ota changed (noise and gain64 benches, signoff's extraction and the pre-layout stand-in):
+only ib_ota changed (noise and gain64 benches without the warm-up read, signoff's extraction and
+the pre-layout stand-in):
 
 | ib_ota, vref at gain 64 | read noise | stand-in read noise | gain 64 | stand-in gain 64 |
 |---|---|---|---|---|
@@ -95,15 +119,15 @@ only ib_ota changed (noise and gain64 benches, signoff's extraction and the pre-
 | 2 uA, 1.3 V | not run | not run | -2.46 % | not run |
 
 A faster loop passes more of the follower's white noise to the held output, and the read-noise row
-on signoff's extraction is missed above about 2.3 uA. At 2 uA with the 1.55 V reference, gain 64 on
-signoff's extraction settles within 0.7 % at every corner. So the amplifier stays at 2 uA, and gain 64
-on the stand-in at ff_hot stays open until the interval is budgeted against read noise and gain 64
-together.
+on signoff's extraction is missed above about 2.3 uA. At 2 uA gain 64 on signoff's extraction meets
+its row at every corner and crossing (README and the crossings record). So the amplifier stays at
+2 uA, and gain 64 on the stand-in at ff_hot stays open until the interval is budgeted against read
+noise and gain 64 together. With the 1.4 V reference, read noise at ff_hot is 2.92 e- (noise bench).
 
 ## Stability
 
 The stability bench now drives azp and vref as well. In the reset states the plates sit on vref,
 and in the amplifying states a first operating point finds the shift that puts amp at vref (0.85 V
-at gain 1, 1.55 V at gain 64) before the loop is measured there. The lowest margin of the six
+at gain 1, 1.4 V at gain 64) before the loop is measured there. The lowest margin of the six
 states is 70.1 deg at ss_cold (`signoff sim signoff/column.toml stability`). The planted fault
 with the reset-phase load at a tenth of its size still takes it to 47.5 deg.
