@@ -196,6 +196,10 @@ before its reset acts, and ngspice starts them from its transient fallback. Afte
 stepping that comes before it, the runs leaked as if through gmin from every node to ground, so
 signoff/column.toml sets gmin to 1e-15 S (design note on the operating point).
 
+The amp_range bench sweeps the amplifier alone and prints the edges of its output range at 66 and
+76 dB of open-loop gain. No row judges it, so `signoff run` leaves it out; run it with `signoff sim
+signoff/column.toml amp_range` (design note on the output reference).
+
 ## Use
 
 A typical read, which prints the held outputs of the 0, 100 and 1000 e- reads at gain 8:
