@@ -29,11 +29,11 @@ pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from 
 | conversion gain at the column line (cg bench) | >= 35 uV/e- | 188.2 | 183.0 | 190.1 | extracted core |
 | the same with the kit's pre-layout geometry (stand-in, own row) | >= 35 uV/e- | 162.9 | 159.5 | 162.1 | stand-in |
 | conversion gain of the drawn core alone (cg bench, column_core.toml) | >= 35 uV/e- | 188.2 | 183.6 | 190.3 | extracted |
-| read noise at gain 64 per photo-electron, estimate from .noise (noise bench) | <= 3 e- rms | 2.29 | 1.90 | 2.94 | extracted core |
-| the same with the kit's pre-layout geometry (stand-in, own row) | <= 3 e- rms | 2.63 | 2.25 | 3.33 | stand-in |
+| read noise at gain 64 per photo-electron, estimate from .noise (noise bench) | <= 3 e- rms | 2.28 | 1.90 | 2.92 | extracted core |
+| the same with the kit's pre-layout geometry (stand-in, own row) | <= 3 e- rms | 2.64 | 2.25 | 3.27 | stand-in |
 | column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.062 |  |  | extracted core |
-| gain-64 error (gain64 bench) | within 3 % | -1.35 | -0.92 | -0.64 | extracted core |
-| the same with the kit's pre-layout geometry (stand-in, own row) | within 3 % | -0.82 | -1.94 | -6.73 | stand-in |
+| gain-64 error (gain64 bench) | within 3 % | -0.64 | -0.84 | -0.31 | extracted core |
+| the same with the kit's pre-layout geometry (stand-in, own row) | within 3 % | -1.40 | -1.67 | -7.76 | stand-in |
 | read time, 0/100/1000 e- at gain 8 (read bench) | <= 20 us | 6.21 | 6.21 | 6.21 | extracted core |
 | dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.266 | 10.151 | 10.181 | extracted core |
 | the same with the kit's pre-layout geometry (stand-in, own row) | 9.8 to 10.2 | 9.984 | 10.069 | 9.778 | stand-in |
@@ -47,7 +47,9 @@ pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from 
 | line keeper's follower pair (line_high bench, own row) | <= 1.5 V | 0.89 | 1.00 | 0.75 | extracted core |
 | sequencer self-checking bench and reset test (Icarus) | 0 failures, 0 unknown | 0, 0 | | | RTL |
 
-@RUN@
+Every figure is from the whole sign-off runs of CI on a clean clone of commit 4b27a4c, which holds
+the circuits and benches of this tree (`signoff run signoff/column_core.toml` and `signoff run
+signoff/column.toml`, run by `.ci/run` with an empty HOME, ended 2026-12-22 00:11 UTC).
 
 "extracted" means the netlist extracted from layout/column_core.py; "extracted core" means that
 netlist for the pixel, column source and amplifier, with the other cells (other rows, line keeper,
@@ -67,15 +69,15 @@ The amplifier's output starts each read at the bench reference vref: 1.4 V at ga
 gate-source voltage, 0.69 to 0.87 V, and the dark read's pedestal took the gain-64 output below the
 range where the amplifier has its gain, which cost gain 64 up to 7 %.
 
-Four rows are missed and open in signoff/pending with their figures. The 1000/100 e- ratio of the
-read and power-up benches is 10.27 at tt, because the coupling between the photodiode node and the
+Six rows are missed and open in signoff/pending with their figures. The 1000/100 e- ratio of the
+read and power-up benches (three rows) is 10.27 at tt, because the coupling between the photodiode node and the
 sense node costs a small signal a larger share than a large one (design note on the read ratio).
-On the stand-in the ratio is 9.78 at ff_hot, read noise is 3.33 e- at ff_hot, and gain 64 is 6.7 %
+On the stand-in the ratio is 9.78 at ff_hot, read noise is 3.27 e- at ff_hot, and gain 64 is 7.8 %
 low at ff_hot. The last two need the same interval: a faster amplifier settles gain 64 on the
-stand-in (-1.5 % at 3 uA) but passes more of the follower's white noise, and read noise on signoff's
+stand-in (-1.5 % at 3 uA, with the reference at 1.55 V) but passes more of the follower's white noise, and read noise on signoff's
 extraction then exceeds 3 e- at ff_hot. Read noise is per photo-electron, through the transfer
-gate's efficiency (0.81 to 0.82 on signoff's extraction, 0.87 on the stand-in) that the noise bench
-measures. The stretch row (1.5 e- at tt) is missed at 2.29 e-.
+gate's efficiency (0.82 on signoff's extraction, 0.85 to 0.87 on the stand-in) that the noise bench
+measures. The stretch row (1.5 e- at tt) is missed at 2.28 e-.
 
 The row's photodiode is emptied by its own electronic shutter, a tx pulse while rst is high, before
 every exposure. The bench photodiode's clear is no longer used: on the extracted core a read after
@@ -88,20 +90,20 @@ The plan's budget next to the noise bench's per-device listing, on signoff's ext
 ff_hot and on the stand-in at ff_hot. Every figure is an estimate from .noise of the amplification
 phase, weighted by the double-sampling transfer with Ts = 2.0 us, referred to charge on the sense
 node (the bench's listing per photo-electron times its transfer efficiency). The listing is from
-the clean-clone CI run of commit 7911765, whose circuits and noise benches are those of this tree.
+the clean-clone CI run named above.
 Devices are grouped by the nets they connect to, and a group is the root-sum-square of its devices.
 The listing covers the twelve largest devices, so the smallest are left out.
 
 | source | plan, tt | extracted core, tt | plan, ff_hot | extracted core, ff_hot | stand-in, ff_hot |
 |---|---|---|---|---|---|
-| follower (noise charge and gate shot noise) | 1.9 | 1.84 | 2.6 | 2.38 | 2.86 |
+| follower (noise charge and gate shot noise) | 1.9 | 1.84 | 2.6 | 2.35 | 2.81 |
 | column source (mirror) | 0.4 | 0.09 | 0.5 | 0.10 | 0.12 |
-| amplifier (reference, input device, load) | 0.5 | 0.21 | 0.6 | 0.23 | 0.28 |
-| tx, rst, select | (in the line above) | 0.07 | (in the line above) | 0.33 | 0.32 |
-| input switch | (in the line above) | 0.04 | (in the line above) | 0.04 | 0.05 |
-| total per sense-node electron | 2.0 | 1.86 | 2.7 | 2.41 | 2.89 |
-| transfer efficiency | | 0.813 | | 0.822 | 0.869 |
-| total per photo-electron | | 2.29 | | 2.94 | 3.33 |
+| amplifier (reference, input device, load) | 0.5 | 0.21 | 0.6 | 0.22 | 0.26 |
+| tx, rst, select | (in the line above) | 0.07 | (in the line above) | 0.32 | 0.31 |
+| input switch | (in the line above) | 0.04 | (in the line above) | 0.04 | 0.04 |
+| total per sense-node electron | 2.0 | 1.86 | 2.7 | 2.39 | 2.84 |
+| transfer efficiency | | 0.817 | | 0.817 | 0.870 |
+| total per photo-electron | | 2.28 | | 2.92 | 3.27 |
 
 The follower's DC gate current in the same runs is 64 fA at tt and 182 fA at ff_hot on signoff's
 extraction, and 363 fA at ff_hot on the stand-in.
@@ -222,7 +224,30 @@ its two folders, runs only those (see its usage line) and says so in its documen
 
 ## CI time
 
-@CITIME@
+`.ci/run` on a clean clone of commit 4b27a4c with an empty HOME (the run named under Results) took
+16 min 3 s of wall time on 8 cores and 108.8 CPU minutes (user and system time of the whole run,
+from /usr/bin/time). signoff runs the benches in parallel, one ngspice thread each. The run time of
+each bench's runs, from the file times of its run folders, added over its corners and samples:
+
+| bench | runs | run time (min) | longest run |
+|---|---|---|---|
+| powerup | 3 | 33.1 | ss_cold, 13.0 min |
+| read | 3 | 23.2 | ss_cold, 9.0 min |
+| gain64 | 3 | 22.7 | ss_cold, 8.7 min |
+| offset | 30 | 16.4 | 0.7 min |
+| gain64_pre_layout | 3 | 14.1 | ss_cold, 6.1 min |
+| read_pre_layout | 3 | 13.8 | ss_cold, 5.7 min |
+| noise | 3 | 6.6 | ss_cold, 2.7 min |
+| noise_pre_layout | 3 | 6.3 | ss_cold, 2.6 min |
+| line_high | 3 | 3.3 | ss_cold, 1.5 min |
+| the rest (cg, cg_pre_layout, bright, stability, sequencer) | | 1.1 | |
+
+These add up to 141 run-minutes, more than the CPU time, because at times more runs were open than
+there are cores. The largest totals are the co-simulated whole-column benches. The offset bench's
+30 mismatch samples take their controls from sources at the sequencer's timing rather than from the
+co-simulation, which the read bench covers at every corner, and that took it from about 67 s to
+29 s a sample on this machine. On a machine with 2 cores the same work is about 55 minutes of wall
+time.
 
 ## Layout of the tree
 
