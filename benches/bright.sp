@@ -1,6 +1,7 @@
 dunlin column: follower terminal pairs for a bright pixel, the select meeting a low sense node and a saturated transfer
 .include cells/column_core.spice
 .include benches/photodiode.spice
+.include benches/reference.spice
 
 .param q=1.602e-19
 .param t0=2u t1=10u
@@ -9,7 +10,7 @@ dunlin column: follower terminal pairs for a bright pixel, the select meeting a 
 Vdda vdda 0 {vdd}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
-Vref vref 0 0.85
+Vref vref 0 {vref_for(63)}
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

@@ -1,6 +1,7 @@
 dunlin column: conversion gain at the column line, 0 and 1000 e- through the transfer gate
 .include cells/column_core.spice
 .include benches/photodiode.spice
+.include benches/reference.spice
 
 .param q=1.602e-19
 * three reads, 8 us apart: dark, 1000 e- through tx, dark with 1000 e- put straight on sn
@@ -10,7 +11,7 @@ dunlin column: conversion gain at the column line, 0 and 1000 e- through the tra
 Vdda vdda 0 {vdd}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
-Vref vref 0 0.85
+Vref vref 0 {vref_for(63)}
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

@@ -3,6 +3,7 @@ dunlin column: closed-loop gain at gain 64 from 0 and 50 e- reads
 .include cells/column.spice
 .include benches/photodiode.spice
 .include benches/sequencer_drive.spice
+.include benches/reference.spice
 
 .param q=1.602e-19
 .param tw=4u t0=12u t1=20u
@@ -17,8 +18,7 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
-.param vref_high=1.4 vref_low=0.85
-Vref vref 0 {code < 4 ? vref_high : vref_low}
+Vref vref 0 {vref_for(code)}
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

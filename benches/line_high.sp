@@ -2,6 +2,7 @@ dunlin column: two dark reads, the first after the column source has run with no
 .include cells/column_core.spice
 .include cells/column.spice
 .include benches/photodiode.spice
+.include benches/reference.spice
 
 * column source on from ton, the row selected at t0, a normal read at t1
 .param ton=1u t0=9u t1=17u
@@ -13,7 +14,7 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
-Vref vref 0 0.85
+Vref vref 0 {vref_for(7)}
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

@@ -2,6 +2,7 @@ dunlin column: read noise at gain 64, .noise weighted by the double-sampling tra
 .include cells/column_core.spice
 .include cells/column.spice
 .include benches/photodiode.spice
+.include benches/reference.spice
 
 * The controls play a dark read up to just before the signal sample. For the small-signal
 * runs each is then set to its level in the amplification phase.
@@ -15,7 +16,7 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
-Vref vref 0 1.4
+Vref vref 0 {vref_for(0)}
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

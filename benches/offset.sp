@@ -2,6 +2,7 @@ dunlin column: reset-reset read at gain 1, offset referred to the pixel output
 .include cells/column_core.spice
 .include cells/column.spice
 .include benches/photodiode.spice
+.include benches/reference.spice
 
 * The read is played from sources at the sequencer's timing instead of the co-simulation, which
 * the read bench covers. Each edge starts 4 ns after the clock edge that sets it and lasts 2 ns,
@@ -14,7 +15,7 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
-Vref vref 0 0.85
+Vref vref 0 {vref_for(63)}
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

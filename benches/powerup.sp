@@ -3,6 +3,7 @@ dunlin column: reads of 0, 100, 1000 and 0 e- at gain 8 after a power-up ramp of
 .include cells/column.spice
 .include benches/photodiode.spice
 .include benches/sequencer_drive.spice
+.include benches/reference.spice
 
 .param q=1.602e-19
 .param t0=8u t1=16u t2=24u t3=32u
@@ -13,7 +14,7 @@ Vdda vdda 0 PWL(0 0 2u {vdd})
 Vddl vddl 0 PWL(0 0 4u 0 4.5u {vddl})
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
-Vref vref 0 0.85
+Vref vref 0 {vref_for(7)}
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

@@ -3,6 +3,7 @@ dunlin column: sequencer-driven reads of 0, 100 and 1000 e- at gain 8 from idle
 .include cells/column.spice
 .include benches/photodiode.spice
 .include benches/sequencer_drive.spice
+.include benches/reference.spice
 .include benches/read_save.inc
 
 .param q=1.602e-19
@@ -19,8 +20,7 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrst vrst 0 1.1
 Vsfd vsfd 0 0.7
-.param vref_high=1.4 vref_low=0.85
-Vref vref 0 {code < 4 ? vref_high : vref_low}
+Vref vref 0 {vref_for(code)}
 Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u

@@ -1,4 +1,5 @@
 * column amplifier loop stability in six states: amplifying, amplifying with the input switch open and in reset, at gains 1 and 64
+.include benches/reference.spice
 
 * supplies, bias and control levels
 vsupply vdda 0 {vdd}
@@ -7,7 +8,9 @@ vaz az 0 0
 vazb az_b 0 {vdd}
 vazp azp 0 0
 vazpb azp_b 0 {vdd}
-vref vref 0 0.85
+vref vref 0 {vref_for(63)}
+.csparam vref_gain1={vref_for(63)}
+.csparam vref_gain64={vref_for(0)}
 vselect select 0 {vdd}
 vselectb select_b 0 0
 viso iso 0 0
@@ -92,12 +95,12 @@ foreach k 1 2 3 4 5 6
   if $k eq 1 or $k eq 3 or $k eq 5
     alter vselect dc = $vdd_set
     alter vselectb dc = 0
-    alter vref dc = 0.85
+    alter vref dc = $&vref_gain1
     set gain = 1
   else
     alter vselect dc = 0
     alter vselectb dc = $vdd_set
-    alter vref dc = 1.4
+    alter vref dc = $&vref_gain64
     set gain = 64
   end
   echo "state $k: $phase at gain $gain"
