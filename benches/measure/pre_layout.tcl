@@ -98,6 +98,29 @@ proc pre_layout::deck {bench header netlist root} {
     return [join [list [lindex $lines 0] ".include \"$header\"" ".include \"$netlist\"" {*}$body] \n]
 }
 
+# Each co-simulation image behind a link in the run folder
+# Icarus's shim for ngspice misreads an image path with a dot in a folder name (a checkout under
+# /tmp/tmp.XXXX loaded no ports and hung), so the deck names the image by a link with none, as
+# signoff does for its own decks. Returns the deck text and the links as name and target.
+proc pre_layout::image_links {text} {
+    set links {}
+    set index 0
+    set out ""
+    set rest $text
+    while {[regexp -indices {sim_args\s*=\s*\[\s*"([^"]+)"} $rest whole path]} {
+        set target [string range $rest {*}$path]
+        if {![file isfile $target]} {
+            error "no co-simulation image $target"
+        }
+        set name cosim_image_$index
+        incr index
+        lappend links $name [file normalize $target]
+        append out [string range $rest 0 [expr {[lindex $path 0] - 1}]] ./$name
+        set rest [string range $rest [expr {[lindex $path 1] + 1}] end]
+    }
+    return [list "$out$rest" $links]
+}
+
 # ngspice goes on after most errors and still exits 0, so its log is read as well.
 proc pre_layout::log_errors {text} {
     set found {}
@@ -154,7 +177,12 @@ proc pre_layout::main {arguments} {
         set netlist [file join $run cells_pre_layout.spice]
         write_file $netlist [whole_model [read_file $env(SIGNOFF_NETLIST)]]
         set deck [file join $run run.sp]
-        write_file $deck "[deck [file join $root $bench] [file normalize $env(SIGNOFF_HEADER)] $netlist $root]\n"
+        lassign [image_links [deck [file join $root $bench] [file normalize $env(SIGNOFF_HEADER)] $netlist $root]] text links
+        foreach {name target} $links {
+            file delete [file join $run $name]
+            file link -symbolic [file join $run $name] $target
+        }
+        write_file $deck "$text\n"
     } message]} {
         puts stderr "pre_layout: $message"
         exit 1

@@ -492,6 +492,19 @@ test pre_layout_deck_drops_cells {
     raises {pre_layout::expand ".include missing.spice" $folder {core}} "*no file*"
 }
 
+test pre_layout_image_links {
+    set folder [file join [pwd] build tests pre_layout.dotted]
+    file mkdir $folder
+    pre_layout::write_file [file join $folder first.vvp] ""
+    pre_layout::write_file [file join $folder second.vvp] ""
+    set text ".model a d_cosim simulation=\"ivlng\" sim_args=\[\"$folder/first.vvp\"\] delay=2.5n\n.model b d_cosim sim_args = \[ \"$folder/second.vvp\"\]\nR1 a b 1k"
+    lassign [pre_layout::image_links $text] deck links
+    same $deck ".model a d_cosim simulation=\"ivlng\" sim_args=\[\"./cosim_image_0\"\] delay=2.5n\n.model b d_cosim sim_args = \[ \"./cosim_image_1\"\]\nR1 a b 1k"
+    same $links [list cosim_image_0 $folder/first.vvp cosim_image_1 $folder/second.vvp]
+    same [pre_layout::image_links "R1 a b 1k"] [list "R1 a b 1k" {}]
+    raises {pre_layout::image_links "sim_args=\[\"$folder/missing.vvp\"\]"} "no co-simulation image *missing.vvp"
+}
+
 # Bench post steps, run as signoff runs them
 
 proc post {script folder} {
