@@ -49,7 +49,10 @@ pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from 
 
 Every figure is from the whole sign-off runs of CI on a clean clone of commit 4b27a4c, which holds
 the circuits and benches of this tree (`signoff run signoff/column_core.toml` and `signoff run
-signoff/column.toml`, run by `.ci/run` with an empty HOME, ended 2026-12-22 00:11 UTC).
+signoff/column.toml`, run by `.ci/run` with an empty HOME, ended 2026-12-22 00:11 UTC). A later
+clean-clone run of commit 783f5a8, whose benches take the reference from one file and whose stand-in
+benches link their co-simulation image into the run folder, gave the same values.csv files (ended
+2026-12-22 01:17 UTC, 15 min 56 s and 105.8 CPU minutes).
 
 "extracted" means the netlist extracted from layout/column_core.py; "extracted core" means that
 netlist for the pixel, column source and amplifier, with the other cells (other rows, line keeper,
