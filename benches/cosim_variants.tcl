@@ -194,8 +194,9 @@ foreach variant $variants {
             set figures [Figures $run {gain_code read_electrons_2 held_0_v held_2_v ratio read_time_us sf_stress_v power_uw}]
             set printed {list $gain_code $read_electrons_2}
         } else {
-            set figures [Figures $run {gain_code signal_electrons held_0 held_1 line_0 line_1
-                amp_low_0 amp_low_1 amp_high_0 amp_high_1 closed_loop_gain}]
+            set figures [Figures $run {gain_code signal_electrons held_0 held_2 line_0 line_2
+                amp_low_0 amp_low_1 amp_low_2 amp_high_0 amp_high_1 amp_high_2 closed_loop_gain_small
+                closed_loop_gain_large}]
             set printed {list $gain_code $signal_electrons}
             dict set figures nominal_gain $gain
         }
@@ -221,12 +222,13 @@ foreach variant $variants {
             [Cell $figures %.1f {set power_uw}] $time]
     } else {
         lappend gain_rows [list $code [format %.3g $gain] $charge $cell \
-            [Cell $figures %.4f {expr {$held_1 - $held_0}}] \
-            [Cell $figures %.3f {expr {($line_1 - $line_0) * 1e3}}] \
-            [Cell $figures %.3f {expr {min($amp_low_0, $amp_low_1)}}] \
-            [Cell $figures %.3f {expr {max($amp_high_0, $amp_high_1)}}] \
-            [Cell $figures %.4f {set closed_loop_gain}] \
-            [Cell $figures %.2f {expr {($closed_loop_gain / $nominal_gain - 1) * 100}}] $time]
+            [Cell $figures %.4f {expr {$held_2 - $held_0}}] \
+            [Cell $figures %.3f {expr {($line_2 - $line_0) * 1e3}}] \
+            [Cell $figures %.3f {expr {min($amp_low_0, $amp_low_1, $amp_low_2)}}] \
+            [Cell $figures %.3f {expr {max($amp_high_0, $amp_high_1, $amp_high_2)}}] \
+            [Cell $figures %.4f {set closed_loop_gain_large}] \
+            [Cell $figures %.2f {expr {($closed_loop_gain_large / $nominal_gain - 1) * 100}}] \
+            [Cell $figures %.2f {expr {($closed_loop_gain_small / $nominal_gain - 1) * 100}}] $time]
     }
     if {$status eq "completed" && $incomplete} {
         lappend failures "$what completed, but its figures are incomplete (see [file join $run post.log])"
@@ -256,18 +258,20 @@ Each variant is one `signoff sim` run at $corner, with the gain code and the cha
 benches reset the amplifier's output to the reference vref, at 1.4 V for codes 0 to 3 and at
 0.85 V for the rest. A run counts as completed when ngspice finished it with no error, no abort
 and no complaint from d_cosim or the Icarus shim about their two clocks. The read bench at code 7
-with 1000 e- and the gain64 bench at code 0 with 50 e- are the benches as they are signed off.
+with 1000 e- and the gain64 bench at code 0 with 20 and 50 e- are the benches as they are signed off.
 
 ## Gain64 bench
 
-The gain64 bench takes a dark read and a signal read. Its signal charge is 50 (1 + code) e-,
-which moves the held output by about 0.5 V at every code, no more than a third of the room above
-the reset level at tt. The closed-loop gain is the dark-subtracted held output over the
-dark-subtracted line step, and its error is taken against 64/(1 + code). The bench's own
-gain_error_pct is taken against 64 and is not used here. The amplifier's output is given as its
-lowest and highest value between the reset and the signal samples, over both reads.
+The gain64 bench takes a dark read and two signal reads. The larger signal charge is
+50 (1 + code) e-, which moves the held output by about 0.5 V at every code, no more than a third
+of the room above the reset level at tt, and the smaller one is 0.4 of it. The closed-loop gain is
+the dark-subtracted held output over the dark-subtracted line step, and its error is taken against
+64/(1 + code). The table gives the larger read's held signal, line signal and gain, and the error
+of each read. The bench's own gain_error_pct is taken against 64 and is not used here. The
+amplifier's output is given as its lowest and highest value between the reset and the signal
+samples, over the three reads.
 
-[Table {code "nominal gain" "charge (e-)" run "held signal (V)" "line signal (mV)" "amplifier low (V)" "amplifier high (V)" "closed-loop gain" "error (%)" "run time (min)"} $gain_rows]
+[Table {code "nominal gain" "charge (e-)" run "held signal (V)" "line signal (mV)" "amplifier low (V)" "amplifier high (V)" "closed-loop gain" "error (%)" "error at 0.4 of the charge (%)" "run time (min)"} $gain_rows]
 
 ## Read bench
 

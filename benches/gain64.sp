@@ -1,4 +1,4 @@
-dunlin column: closed-loop gain at gain 64 from 0 and 50 e- reads
+dunlin column: closed-loop gain at gain 64 from 0, 20 and 50 e- reads
 .include cells/column_core.spice
 .include cells/column.spice
 .include benches/photodiode.spice
@@ -6,12 +6,14 @@ dunlin column: closed-loop gain at gain 64 from 0 and 50 e- reads
 .include benches/reference.spice
 
 .param q=1.602e-19
-.param tw=4u t0=12u t1=20u
+.param tw=4u t0=12u t1=20u t2=28u
 
-* gain code and the charge of the signal read, which signoff sim --at can set
-.param code=0 charge=50
+* gain code and the charge of the larger signal read, which signoff sim --at can set; the smaller
+* read takes 0.4 of it, where a dim scene's signal lies
+.param code=0 charge=50 small={0.4*charge}
 .csparam code={code}
 .csparam charge={charge}
+.csparam small={small}
 
 * supplies, references and bias currents
 Vdda vdda 0 {vdd}
@@ -23,13 +25,14 @@ Isf ib_sf 0 1u
 Iota ib_ota 0 2u
 Icas ib_cas 0 1u
 
-* 10 MHz clock, reset and three start pulses: a read that warms up the sample capacitors, then
-* the dark and the signal reads
+* 10 MHz clock, reset and four start pulses: a read that warms up the sample capacitors, then
+* the dark read and the two signal reads
 Vclk clk 0 PULSE(0 {vddl} 100n 2n 2n 48n 100n)
 Vreset reset_n 0 PWL(0 {vddl} 10n {vddl} 12n 0 150n 0 152n {vddl})
 Vstart start 0 PWL(0 0 {tw-52n} 0 {tw-50n} {vddl} {tw+50n} {vddl} {tw+52n} 0
 + {t0-52n} 0 {t0-50n} {vddl} {t0+50n} {vddl} {t0+52n} 0
-+ {t1-52n} 0 {t1-50n} {vddl} {t1+50n} {vddl} {t1+52n} 0)
++ {t1-52n} 0 {t1-50n} {vddl} {t1+50n} {vddl} {t1+52n} 0
++ {t2-52n} 0 {t2-50n} {vddl} {t2+50n} {vddl} {t2+52n} 0)
 Vtxen tx_en 0 {vddl}
 XSEQ clk reset_n start tx_en shutter rst tx iso sel col_en az azp shr_b shr_t shs_b shs_t done vddl 0 sequencer_drive
 
@@ -51,9 +54,11 @@ Rg5 gs5 g5 1k
 XPD pd clr 0 photodiode
 Vshutter shutter 0 PWL(0 0 {tw-1.5u} 0 {tw-1.49u} {vddl} {tw-1.2u} {vddl} {tw-1.19u} 0
 + {t0-1.5u} 0 {t0-1.49u} {vddl} {t0-1.2u} {vddl} {t0-1.19u} 0
-+ {t1-1.5u} 0 {t1-1.49u} {vddl} {t1-1.2u} {vddl} {t1-1.19u} 0)
++ {t1-1.5u} 0 {t1-1.49u} {vddl} {t1-1.2u} {vddl} {t1-1.19u} 0
++ {t2-1.5u} 0 {t2-1.49u} {vddl} {t2-1.2u} {vddl} {t2-1.19u} 0)
 Vclr clr 0 0
-Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {charge*q/0.1u} {t1-0.89u} {charge*q/0.1u} {t1-0.88u} 0)
+Iph pd 0 PWL(0 0 {t1-1u} 0 {t1-0.99u} {small*q/0.1u} {t1-0.89u} {small*q/0.1u} {t1-0.88u} 0
++ {t2-1u} 0 {t2-0.99u} {charge*q/0.1u} {t2-0.89u} {charge*q/0.1u} {t2-0.88u} 0)
 
 XCOL pd sn col sum amp outs outr rst tx iso sel col_en az azp shr_b shr_t shs_b shs_t
 + g0 g1 g2 g3 g4 g5 vrst vsfd vref ib_sf ib_ota ib_cas vddl vdda 0 column
@@ -63,12 +68,13 @@ Cnextr outr 0 50f
 
 .control
 * the largest step stays below the sequencer's output delay
-tran 10n 28u 0 2n
+tran 10n 36u 0 2n
 echo "gain_code = $&code"
 echo "signal_electrons = $&charge"
+echo "small_signal_electrons = $&small"
 * the line is taken where each bottom-plate switch opens, which is where each sample is taken
 let k = 0
-while k < 2
+while k < 3
   let n = k + 2
   meas tran t_reset when v(shr_b)=0.6 fall=$&n
   meas tran t_signal when v(shs_b)=0.6 fall=$&n

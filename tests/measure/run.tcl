@@ -523,8 +523,34 @@ proc figure {output name} {
 test post_gain64_known_gain {
     lassign [post gain64_post.tcl [file join $::root tests cases posts gain64]] status output
     same $status 0
+    near [figure $output closed_loop_gain_small] 62.72 1e-4
+    near [figure $output gain_error_small_pct] -2.0 1e-3
+    near [figure $output closed_loop_gain_large] 63.36 1e-4
+    near [figure $output gain_error_large_pct] -1.0 1e-3
     near [figure $output closed_loop_gain] 62.72 1e-4
     near [figure $output gain_error_pct] -2.0 1e-3
+}
+
+test post_gain64_worse_read_judged {
+    lassign [post gain64_post.tcl [file join $::root tests cases posts gain64_large_worse]] status output
+    same $status 0
+    near [figure $output gain_error_small_pct] 1.0 1e-3
+    near [figure $output gain_error_large_pct] -4.0 1e-3
+    near [figure $output closed_loop_gain] 61.44 1e-4
+    near [figure $output gain_error_pct] -4.0 1e-3
+}
+
+test post_gain64_needs_both_reads {
+    set folder [file join [pwd] build tests posts gain64_one_read]
+    file mkdir $folder
+    set channel [open [file join $folder run.log] w]
+    puts $channel "small_signal_electrons = 20\nsignal_electrons = 50"
+    puts $channel "held_0 = -0.1\nline_0 = 0.002\nheld_1 = 0.08816\nline_1 = -0.001"
+    close $channel
+    lassign [post gain64_post.tcl $folder] status output
+    if {$status == 0} {
+        error "gain64_post exited 0 without the 50 e- read: $output"
+    }
 }
 
 test post_cg_known_gain {
