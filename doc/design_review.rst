@@ -586,6 +586,10 @@ named in the README unless a row says otherwise.
        driven from sources at the sequencer's timing instead of the co-simulation, which the
        read bench covers at every corner.
      - the clean-clone CI run in the README, with each bench's time.
+   * - A 20 e- read at gain 64 is 4.8 % low at ff_hot on signoff's extraction.
+     - major
+     - Not mended. The gain64 bench judges its worse read of 20 and 50 e-.
+     - gain64_accuracy row, in signoff/pending.
 
 Review of the output reference
 ------------------------------

@@ -32,8 +32,8 @@ pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from 
 | read noise at gain 64 per photo-electron, estimate from .noise (noise bench) | <= 3 e- rms | 2.28 | 1.90 | 2.92 | extracted core |
 | the same with the kit's pre-layout geometry (stand-in, own row) | <= 3 e- rms | 2.64 | 2.25 | 3.27 | stand-in |
 | column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.062 |  |  | extracted core |
-| gain-64 error (gain64 bench) | within 3 % | -0.64 | -0.84 | -0.31 | extracted core |
-| the same with the kit's pre-layout geometry (stand-in, own row) | within 3 % | -1.40 | -1.67 | -7.76 | stand-in |
+| gain-64 error, worse of a 20 e- and a 50 e- read against a 0 e- read (gain64 bench) | within 3 % | -0.63 | -1.39 | -4.77 | extracted core |
+| the same with the kit's pre-layout geometry (stand-in, own row) | within 3 % | -4.96 | -1.66 | -8.42 | stand-in |
 | read time, 0/100/1000 e- at gain 8 (read bench) | <= 20 us | 6.21 | 6.21 | 6.21 | extracted core |
 | dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.266 | 10.151 | 10.181 | extracted core |
 | the same with the kit's pre-layout geometry (stand-in, own row) | 9.8 to 10.2 | 9.984 | 10.069 | 9.778 | stand-in |
@@ -47,12 +47,16 @@ pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from 
 | line keeper's follower pair (line_high bench, own row) | <= 1.5 V | 0.89 | 1.00 | 0.75 | extracted core |
 | sequencer self-checking bench and reset test (Icarus) | 0 failures, 0 unknown | 0, 0 | | | RTL |
 
-Every figure is from the whole sign-off runs of CI on a clean clone of commit 4b27a4c, which holds
+Every figure is from the whole sign-off runs of CI on a clean clone of commit bc0b554, which holds
 the circuits and benches of this tree (`signoff run signoff/column_core.toml` and `signoff run
-signoff/column.toml`, run by `.ci/run` with an empty HOME, ended 2026-12-22 00:11 UTC). A later
-clean-clone run of commit 783f5a8, whose benches take the reference from one file and whose stand-in
-benches link their co-simulation image into the run folder, gave the same values.csv files (ended
-2026-12-22 01:17 UTC, 15 min 56 s and 105.8 CPU minutes).
+signoff/column.toml`, run by `.ci/run` with an empty HOME, ended 2026-12-22 18:23 UTC).
+
+The gain64 bench reads 0, 20 and 50 e- and its row takes the worse of the two signal reads. In
+that run the 20 e- read gave -0.09, -1.39 and -4.77 % at tt, ss_cold and ff_hot, and the 50 e-
+read -0.63, -0.84 and -0.29 %, so a 20 e- read misses the row at ff_hot. On the stand-in the
+20 e- read gave -4.96, -1.55 and -8.42 % and the 50 e- read -1.39, -1.66 and -7.72 %, so a 20 e-
+read misses at tt and ff_hot and a 50 e- read at ff_hot (design note on gain 64 at small
+signals).
 
 "extracted" means the netlist extracted from layout/column_core.py; "extracted core" means that
 netlist for the pixel, column source and amplifier, with the other cells (other rows, line keeper,
@@ -72,12 +76,14 @@ The amplifier's output starts each read at the bench reference vref: 1.4 V at ga
 gate-source voltage, 0.69 to 0.87 V, and the dark read's pedestal took the gain-64 output below the
 range where the amplifier has its gain, which cost gain 64 up to 7 %.
 
-Six rows are missed and open in signoff/pending with their figures. The 1000/100 e- ratio of the
+Seven rows are missed and open in signoff/pending with their figures. Gain 64 at a 20 e- read is
+4.77 % low at ff_hot: the output is still rising at the signal sample, and part of the signal
+settles with it (design note on gain 64 at small signals). The 1000/100 e- ratio of the
 read and power-up benches (three rows) is 10.27 at tt, because the coupling between the photodiode node and the
 sense node costs a small signal a larger share than a large one (design note on the read ratio).
-On the stand-in the ratio is 9.78 at ff_hot, read noise is 3.27 e- at ff_hot, and gain 64 is 7.8 %
-low at ff_hot. The last two need the same interval: a faster amplifier settles gain 64 on the
-stand-in (-1.5 % at 3 uA, with the reference at 1.55 V) but passes more of the follower's white noise, and read noise on signoff's
+On the stand-in the ratio is 9.78 at ff_hot, read noise is 3.27 e- at ff_hot, and gain 64 is 5.0 %
+low at tt and 8.4 % low at ff_hot. The last two need the same interval: a faster amplifier settles gain 64 on the
+stand-in (-1.5 % at 3 uA for a 50 e- read, with the reference at 1.55 V) but passes more of the follower's white noise, and read noise on signoff's
 extraction then exceeds 3 e- at ff_hot. Read noise is per photo-electron, through the transfer
 gate's efficiency (0.82 on signoff's extraction, 0.85 to 0.87 on the stand-in) that the noise bench
 measures. The stretch row (1.5 e- at tt) is missed at 2.28 e-.
@@ -223,33 +229,37 @@ each block and the read at the crossings of the specification's ranges). The two
 on one lock (RECORDS_LOCK, /tmp/dunlin-records.lock unless set), so one record runs on the
 machine at a time whichever checkout starts it. RECORD_PARALLEL sets how many runs
 cosim-variants makes at once (4 unless set). Either script, called with a few case names after
-its two folders, runs only those (see its usage line) and says so in its document.
+its two folders, runs only those (see its usage line) and says so in its document. Both records
+were made before the gain64 bench took its 20 e- read and have not been made again: their gain64
+cases read 0 and 50 e- only, and the generator of doc/cosim_variants.md now tabulates both signal
+reads.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 4b27a4c with an empty HOME (the run named under Results) took
-16 min 3 s of wall time on 8 cores and 108.8 CPU minutes (user and system time of the whole run,
+`.ci/run` on a clean clone of commit bc0b554 with an empty HOME (the run named under Results) took
+16 min 23 s of wall time on 8 cores and 113.9 CPU minutes (user and system time of the whole run,
 from /usr/bin/time). signoff runs the benches in parallel, one ngspice thread each. The run time of
-each bench's runs, from the file times of its run folders, added over its corners and samples:
+each bench's runs, from the time each run's deck was written to the last write of its log, added
+over its corners and samples:
 
 | bench | runs | run time (min) | longest run |
 |---|---|---|---|
-| powerup | 3 | 33.1 | ss_cold, 13.0 min |
-| read | 3 | 23.2 | ss_cold, 9.0 min |
-| gain64 | 3 | 22.7 | ss_cold, 8.7 min |
-| offset | 30 | 16.4 | 0.7 min |
-| gain64_pre_layout | 3 | 14.1 | ss_cold, 6.1 min |
-| read_pre_layout | 3 | 13.8 | ss_cold, 5.7 min |
-| noise | 3 | 6.6 | ss_cold, 2.7 min |
-| noise_pre_layout | 3 | 6.3 | ss_cold, 2.6 min |
-| line_high | 3 | 3.3 | ss_cold, 1.5 min |
-| the rest (cg, cg_pre_layout, bright, stability, sequencer) | | 1.1 | |
+| powerup | 3 | 19.0 | ss_cold, 9.6 min |
+| gain64 | 3 | 17.7 | ss_cold, 7.7 min |
+| gain64_pre_layout | 3 | 16.5 | ss_cold, 7.0 min |
+| offset | 30 | 14.9 | 0.5 min |
+| read | 3 | 14.0 | ss_cold, 5.9 min |
+| read_pre_layout | 3 | 12.7 | ss_cold, 5.5 min |
+| noise_pre_layout | 3 | 5.3 | ss_cold, 2.3 min |
+| noise | 3 | 4.9 | ss_cold, 2.1 min |
+| line_high | 3 | 3.5 | ss_cold, 1.5 min |
+| the rest (cg, cg_pre_layout, bright, stability, sequencer) | | 1.0 | |
 
-These add up to 141 run-minutes, more than the CPU time, because at times more runs were open than
-there are cores. The largest totals are the co-simulated whole-column benches. The offset bench's
+These add up to 110 run-minutes. The gain64 bench's fourth read, the 20 e- one, takes its simulated
+time and the stand-in's from 28 to 36 us. The largest totals are the co-simulated whole-column benches. The offset bench's
 30 mismatch samples take their controls from sources at the sequencer's timing rather than from the
 co-simulation, which the read bench covers at every corner, and that took it from about 67 s to
-29 s a sample on this machine. On a machine with 2 cores the same work is about 55 minutes of wall
+29 s a sample on this machine. On a machine with 2 cores the same work is about 57 minutes of wall
 time.
 
 ## Layout of the tree
