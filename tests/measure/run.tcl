@@ -520,24 +520,30 @@ proc figure {output name} {
     return $value
 }
 
+# Each figure's value and tolerance in a post's output
+proc figures_near {output expected} {
+    foreach {name value tolerance} $expected {
+        near [figure $output $name] $value $tolerance
+    }
+}
+
 test post_gain64_known_gain {
     lassign [post gain64_post.tcl [file join $::root tests cases posts gain64]] status output
     same $status 0
-    near [figure $output closed_loop_gain_small] 62.72 1e-4
-    near [figure $output gain_error_small_pct] -2.0 1e-3
-    near [figure $output closed_loop_gain_large] 63.36 1e-4
-    near [figure $output gain_error_large_pct] -1.0 1e-3
-    near [figure $output closed_loop_gain] 62.72 1e-4
-    near [figure $output gain_error_pct] -2.0 1e-3
+    figures_near $output {
+        closed_loop_gain_small 62.72 1e-4  gain_error_small_pct -2.0 1e-3
+        closed_loop_gain_large 63.36 1e-4  gain_error_large_pct -1.0 1e-3
+        closed_loop_gain 62.72 1e-4        gain_error_pct -2.0 1e-3
+    }
 }
 
 test post_gain64_worse_read_judged {
     lassign [post gain64_post.tcl [file join $::root tests cases posts gain64_large_worse]] status output
     same $status 0
-    near [figure $output gain_error_small_pct] 1.0 1e-3
-    near [figure $output gain_error_large_pct] -4.0 1e-3
-    near [figure $output closed_loop_gain] 61.44 1e-4
-    near [figure $output gain_error_pct] -4.0 1e-3
+    figures_near $output {
+        gain_error_small_pct 1.0 1e-3  gain_error_large_pct -4.0 1e-3
+        closed_loop_gain 61.44 1e-4    gain_error_pct -4.0 1e-3
+    }
 }
 
 test post_gain64_needs_both_reads {
