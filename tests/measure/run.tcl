@@ -547,13 +547,7 @@ test post_gain64_worse_read_judged {
 }
 
 test post_gain64_needs_both_reads {
-    set folder [file join [pwd] build tests posts gain64_one_read]
-    file mkdir $folder
-    set channel [open [file join $folder run.log] w]
-    puts $channel "small_signal_electrons = 20\nsignal_electrons = 50"
-    puts $channel "held_0 = -0.1\nline_0 = 0.002\nheld_1 = 0.08816\nline_1 = -0.001"
-    close $channel
-    lassign [post gain64_post.tcl $folder] status output
+    lassign [post gain64_post.tcl [file join $::root tests cases posts gain64_one_read]] status output
     if {$status == 0} {
         error "gain64_post exited 0 without the 50 e- read: $output"
     }
