@@ -60,7 +60,7 @@ tran 10n 26u 0 10n
 let k = 0
 while k < 3
   let ta = starts[k] + 4.0e-6
-  let tb = starts[k] + 6.0e-6
+  let tb = starts[k] + 5.9e-6
   meas tran sna find v(sn) at=$&ta
   meas tran snb find v(sn) at=$&tb
   meas tran cola find v(col) at=$&ta

@@ -30,9 +30,9 @@ Vaz azs 0 PULSE({vddl} 0 {t0+2.5u} 2n 2n 4u {t1-t0})
 Vazp azps 0 PULSE({vddl} 0 {t0+2.6u} 2n 2n 3.9u {t1-t0})
 Vshrt shrtp 0 PULSE(0 {vddl} {t0+2.6u} 2n 2n 1.5u {t1-t0})
 Vshrb shrbp 0 PULSE({vddl} 0 {t0+4u} 2n 2n 0.2u {t1-t0})
-Viso isop 0 PULSE(0 {vddl} {t0+4.1u} 2n 2n 0.6u {t1-t0})
-Vshst shstp 0 PULSE(0 {vddl} {t0+4.2u} 2n 2n 1.9u {t1-t0})
-Vshsb shsbp 0 PULSE({vddl} 0 {t0+6u} 2n 2n 0.2u {t1-t0})
+Viso isop 0 PULSE(0 {vddl} {t0+4.1u} 2n 2n 0.5u {t1-t0})
+Vshst shstp 0 PULSE(0 {vddl} {t0+4.2u} 2n 2n 1.8u {t1-t0})
+Vshsb shsbp 0 PULSE({vddl} 0 {t0+5.9u} 2n 2n 0.2u {t1-t0})
 Vtx txp 0 0
 Ren enp col_en 1k
 Rsel selp sel 1k
@@ -100,14 +100,14 @@ echo "line_drift_mv = $&drift"
 
 * line at each read's samples, and held output before the next read
 let t_reset = t0 + 4u
-let t_signal = t0 + 6u
+let t_signal = t0 + 5.9u
 let t_hold = t0 + 7.2u
 meas tran reset_0 find v(col) at=$&t_reset
 meas tran signal_0 find v(col) at=$&t_signal
 meas tran outs_0 find v(outs) at=$&t_hold
 meas tran outr_0 find v(outr) at=$&t_hold
 let t_reset = t1 + 4u
-let t_signal = t1 + 6u
+let t_signal = t1 + 5.9u
 let t_hold = t1 + 7.2u
 meas tran reset_1 find v(col) at=$&t_reset
 meas tran signal_1 find v(col) at=$&t_signal

@@ -35,13 +35,13 @@ Vshr_t_drive shr_t_drive 0 PWL(0 0 {at(26)} 0 {at(26)+edge} {vddl} {at(41)} {vdd
 Rshr_t_drive shr_t_drive shr_t 1k
 Vshr_b_drive shr_b_drive 0 PWL(0 {vddl} {at(40)} {vddl} {at(40)+edge} 0 {at(42)} 0 {at(42)+edge} {vddl})
 Rshr_b_drive shr_b_drive shr_b 1k
-Viso_drive iso_drive 0 PWL(0 0 {at(41)} 0 {at(41)+edge} {vddl} {at(47)} {vddl} {at(47)+edge} 0)
+Viso_drive iso_drive 0 PWL(0 0 {at(41)} 0 {at(41)+edge} {vddl} {at(46)} {vddl} {at(46)+edge} 0)
 Riso_drive iso_drive iso 1k
 Vtx_drive tx_drive 0 0
 Rtx_drive tx_drive tx 1k
-Vshs_t_drive shs_t_drive 0 PWL(0 0 {at(42)} 0 {at(42)+edge} {vddl} {at(61)} {vddl} {at(61)+edge} 0)
+Vshs_t_drive shs_t_drive 0 PWL(0 0 {at(42)} 0 {at(42)+edge} {vddl} {at(60)} {vddl} {at(60)+edge} 0)
 Rshs_t_drive shs_t_drive shs_t 1k
-Vshs_b_drive shs_b_drive 0 PWL(0 {vddl} {at(60)} {vddl} {at(60)+edge} 0 {at(62)} 0 {at(62)+edge} {vddl})
+Vshs_b_drive shs_b_drive 0 PWL(0 {vddl} {at(59)} {vddl} {at(59)+edge} 0 {at(61)} 0 {at(61)+edge} {vddl})
 Rshs_b_drive shs_b_drive shs_b 1k
 
 * gain 1, code 63

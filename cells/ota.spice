@@ -11,7 +11,7 @@ XCfilt vdda ib_ota cap_cmim w=36u l=36u                          $ 1.9 pF, sits 
 * output branch, vss to vdda
 XM1 stack_n sum vss vss sg13_hv_nmos w=20u l=1.8u ng=2           $ VGS puts sum at 0.65 to 0.84 V
 XM2 mid_n casc_n stack_n vss sg13_hv_nmos w=100u l=2.5u ng=10    $ gain at the reset level, ff_hot
-XM2b amp casc_p mid_n vss sg13_hv_nmos w=20u l=1u ng=2           $ keeps XM2 out of avalanche
+XM2b amp casc_b mid_n vss sg13_hv_nmos w=20u l=1u ng=2           $ keeps XM2 out of avalanche
 XM3b amp casc_n mid_p vdda sg13_hv_pmos w=40u l=0.5u ng=4        $ low drop in triode near the top
 XM3 mid_p casc_p stack_p vdda sg13_hv_pmos w=80u l=1u ng=8       $ low VDSAT, 0.5 V for XM3 and XM4
 XM4 stack_p ib_ota vdda vdda sg13_hv_pmos w=80u l=4u ng=8        $ 20 uA, long for low gm
@@ -24,6 +24,14 @@ XM4 stack_p ib_ota vdda vdda sg13_hv_pmos w=80u l=4u ng=8        $ 20 uA, long f
 XM5 casc_n ib_ota vdda vdda sg13_hv_pmos w=8u l=4u ng=1          $ copy of XMref, 2 uA
 XM6 casc_n casc_n bias_n vss sg13_hv_nmos w=10u l=2.5u ng=1      $ XM2 at 1/10 of its current
 XM7 bias_n casc_n vss vss sg13_hv_nmos w=0.3u l=2u ng=1          $ triode, sets XM1 drain near 0.3 V
+
+* NMOS upper cascode bias
+* The gate of XM2b is two diodes above ground, so XM2b stays in saturation from about 1.1 V up at
+* every supply. In triode it would hang mid_n, with XM2's wide drain, on amp and slow the gain-64
+* loop below the reset level.
+XM12 casc_b ib_ota vdda vdda sg13_hv_pmos w=8u l=4u ng=1         $ copy of XMref, 2 uA
+XM13 casc_b casc_b mid_b vss sg13_hv_nmos w=2u l=1u ng=1         $ XM2b at 1/10 of its current, so mid_n sits near mid_b
+XM14 mid_b mid_b vss vss sg13_hv_nmos w=0.5u l=2u ng=1           $ sets mid_n near 0.9 V, 0.5 V over stack_n
 
 * PMOS cascode bias
 XM8 sink_n casc_n vss vss sg13_hv_nmos w=0.3u l=2u ng=1          $ copy of XM7

@@ -326,18 +326,20 @@ def draw_amplifier(layout):
         "mid_n": -4.2,
         "sink_n": -3.4,
         "sum": -2.6,
+        "casc_b": -1.8,
     }
     start = 2.0
 
-    # load mirror, with the reference XMref and its copy XM5 between the halves of XM4
+    # load mirror, with the reference XMref and its copies XM5 and XM12 between the halves of XM4
     load = Row(canvas, "load", [
         dummy("pmosHV", "10u", "4u", "vdda", "left"),
         Mos("XM4", "pmosHV", "40u", "4u", 4, "vdda", "stack_p", "ib_ota"),
         Mos("XMref", "pmosHV", "8u", "4u", 1, "vdda", "ib_ota", "ib_ota"),
         Mos("XM5", "pmosHV", "8u", "4u", 1, "vdda", "casc_n", "ib_ota"),
+        Mos("XM12", "pmosHV", "8u", "4u", 1, "vdda", "casc_b", "ib_ota"),
         Mos("XM4", "pmosHV", "40u", "4u", 4, "vdda", "stack_p", "ib_ota"),
         dummy("pmosHV", "10u", "4u", "vdda", "right"),
-    ], ["vdda", "stack_p", "ib_ota", "casc_n"], "bottom", start)
+    ], ["vdda", "stack_p", "ib_ota", "casc_n", "casc_b"], "bottom", start)
 
     # PMOS cascodes, with the bias copy XM10 between the halves of XM3
     cascode_p = Row(canvas, "cascode_p", [
@@ -360,18 +362,20 @@ def draw_amplifier(layout):
         dummy("nmosHV", "10u", "2.5u", "vss", "right"),
     ], ["vss", "stack_n", "mid_n", "casc_n", "bias_n", "sink_n", "casc_p"], "bottom", start)
 
-    # input, upper NMOS cascode, reset switch and triode bias pair
+    # input, upper NMOS cascode, reset switch, triode bias pair and upper cascode bias
     # amp and sum meet only at the reset switch, so XM2b and the switch sit on the channel side of
     # XM1 and the amp bus never crosses XM1's gate. Coupling from amp to sum adds straight to the
     # 6.3 fF feedback unit, so every 0.1 fF of it costs 1.6 % of gain 64.
     input_row = Row(canvas, "input", [
-        Mos("XM2b", "nmosHV", "20u", "1u", 2, "mid_n", "amp", "casc_p"),
+        Mos("XM2b", "nmosHV", "20u", "1u", 2, "mid_n", "amp", "casc_b"),
         Mos("XMaz", "nmosHV", "0.6u", "0.6u", 1, "sum", "amp", "az"),
         Mos("XMdummy", "nmosHV", "0.3u", "0.6u", 1, "sum", "sum", "az_b"),
         Mos("XM1", "nmosHV", "20u", "1.8u", 2, "vss", "stack_n", "sum"),
         Mos("XM7", "nmosHV", "0.3u", "2u", 1, "vss", "bias_n", "casc_n"),
         Mos("XM8", "nmosHV", "0.3u", "2u", 1, "vss", "sink_n", "casc_n"),
-    ], ["amp", "mid_n", "vss", "stack_n", "bias_n", "sink_n", "sum"], "top", start)
+        Mos("XM13", "nmosHV", "2u", "1u", 1, "mid_b", "casc_b", "casc_b"),
+        Mos("XM14", "nmosHV", "0.5u", "2u", 1, "vss", "mid_b", "mid_b"),
+    ], ["amp", "mid_n", "vss", "stack_n", "bias_n", "sink_n", "sum", "casc_b", "mid_b"], "top", start)
 
     # rows, top to bottom, n-well and substrate rings between them
     rows = [load, cascode_p, cascode_n, input_row]
@@ -419,6 +423,7 @@ def draw_amplifier(layout):
     riser(canvas, "mid_n", channel["mid_n"], [cascode_n, input_row])
     riser(canvas, "sink_n", channel["sink_n"], [cascode_n, input_row])
     riser(canvas, "sum", channel["sum"], [input_row])
+    riser(canvas, "casc_b", channel["casc_b"], [load, input_row])
 
     # diode connections and gates fed from the row above
     def centre_of(row, name):
@@ -427,7 +432,9 @@ def draw_amplifier(layout):
 
     riser(canvas, "casc_p", centre_of(cascode_p, "XM10"), [cascode_p])
     riser(canvas, "casc_n", centre_of(cascode_n, "XM6"), [cascode_n])
-    riser(canvas, "casc_p", centre_of(input_row, "XM2b"), [cascode_n, input_row])
+    riser(canvas, "casc_b", centre_of(input_row, "XM2b"), [input_row])
+    riser(canvas, "casc_b", centre_of(input_row, "XM13"), [input_row])
+    riser(canvas, "mid_b", centre_of(input_row, "XM14"), [input_row])
     riser(canvas, "casc_n", (centre_of(input_row, "XM7") + centre_of(input_row, "XM8")) / 2, [cascode_n, input_row])
     riser(canvas, "sum", centre_of(input_row, "XM1"), [input_row])
 

@@ -45,12 +45,12 @@ module sequencer (
     localparam int ISO_ON     = 41;
     localparam int TX_ON      = 42;
     localparam int TX_OFF     = 45;
-    localparam int ISO_OFF    = 47;
+    localparam int ISO_OFF    = 46;
     localparam int SHS_T_ON   = 42;
-    localparam int SHS_T_OFF  = 61;
-    localparam int SHS_B_OFF  = 60;
-    localparam int SHS_B_ON   = 62;
-    localparam int HOLD_VALID = 62;
+    localparam int SHS_T_OFF  = 60;
+    localparam int SHS_B_OFF  = 59;
+    localparam int SHS_B_ON   = 61;
+    localparam int HOLD_VALID = 61;
 
     logic       running;
     logic       transfer;

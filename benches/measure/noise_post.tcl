@@ -10,7 +10,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 
 # Reset to signal sample, falling edges of shr_b and shs_b
-set sample_interval 2.0e-6
+set sample_interval 1.9e-6
 # Devices listed by name, largest first
 set listed 12
 # Highest transfer efficiency taken as real, allowing for numerical noise on the two steps
@@ -66,7 +66,7 @@ if {[catch {
         lappend shares [list [string range $name 7 end] [expr {$rms / $volts_per_electron}]]
     }
 
-    puts "read noise is an estimate: .noise of the amplification phase, weighted by 4 sin^2(pi f Ts) with Ts = 2.0 us, per electron through tx"
+    puts "read noise is an estimate: .noise of the amplification phase, weighted by 4 sin^2(pi f Ts) with Ts = [format %.1f [expr {$sample_interval * 1e6}]] us, per electron through tx"
     puts [format "read_noise_e = %.4f" $electrons]
     puts [format "read_noise_sn_e = %.4f" $sn_electrons]
     puts [format "transfer_efficiency = %.4f" $efficiency]

@@ -27,8 +27,8 @@ module sequencer_tb;
     // Window table in us from start, where done holds until the next start
     string names[NUM_OUTPUTS] = '{"rst", "tx", "iso", "sel", "col_en", "az", "azp", "shr_b", "shr_t", "shs_b", "shs_t", "done"};
     bit    idle[NUM_OUTPUTS]     = '{1, 0, 0, 0, 0, 1, 1, 1, 0, 1, 0, 0};
-    real   begin_us[NUM_OUTPUTS] = '{1.0, 4.2, 4.1, 0.0, 0.0, 2.5, 2.6, 4.0, 2.6, 6.0, 4.2, 6.2};
-    real   end_us[NUM_OUTPUTS]   = '{6.5, 4.5, 4.7, 6.5, 6.5, 6.5, 6.5, 4.2, 4.1, 6.2, 6.1, 1.0e9};
+    real   begin_us[NUM_OUTPUTS] = '{1.0, 4.2, 4.1, 0.0, 0.0, 2.5, 2.6, 4.0, 2.6, 5.9, 4.2, 6.1};
+    real   end_us[NUM_OUTPUTS]   = '{6.5, 4.5, 4.6, 6.5, 6.5, 6.5, 6.5, 4.2, 4.1, 6.1, 6.0, 1.0e9};
 
     localparam real READ_US = 6.5;
 
