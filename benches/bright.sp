@@ -31,7 +31,7 @@ Rrstp rstp rst 1k
 Vrstbp rstbp 0 PWL(0 {vdd} {t0+1u} {vdd} {t0+1.002u} 0 {t1+1u} 0 {t1+1.002u} {vdd})
 Rrstbp rstbp rst_b 1k
 Vtxp txp 0 PWL(0 0 {t1-1.5u} 0 {t1-1.498u} {vdd} {t1-1.2u} {vdd} {t1-1.198u} 0
-+ {t1+4.2u} 0 {t1+4.202u} {vdd} {t1+4.5u} {vdd} {t1+4.502u} 0)
++ {t1+4.2u} 0 {t1+4.202u} {vdd} {t1+4.4u} {vdd} {t1+4.402u} 0)
 Rtxp txp tx 1k
 Vaz az 0 {vdd}
 Vazb az_b 0 0

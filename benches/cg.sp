@@ -29,7 +29,7 @@ Vrstp rstp 0 PULSE({vdd} 0 {t0+1u} 2n 2n 5.2u 8u)
 Rrstp rstp rst 1k
 Vrstbp rstbp 0 PULSE(0 {vdd} {t0+1u} 2n 2n 5.2u 8u)
 Rrstbp rstbp rst_b 1k
-Vtxp txp txs PULSE(0 {vdd} {t0+4.2u} 2n 2n 0.3u 8u)
+Vtxp txp txs PULSE(0 {vdd} {t0+4.2u} 2n 2n 0.2u 8u)
 Rtxp txp tx 1k
 Vaz az 0 {vdd}
 Vazb az_b 0 0

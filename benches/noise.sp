@@ -38,7 +38,7 @@ Vrbp rbp 0 pwl(0 {hi} {t0+4u} {hi} {t0+4u+2n} 0 {t0+4.2u} 0 {t0+4.2u+2n} {hi})
 Rrbp rbp shr_b 1k
 Visop isop 0 pwl(0 0 {t0+4.1u} 0 {t0+4.1u+2n} {hi} {t0+4.6u} {hi} {t0+4.6u+2n} 0)
 Risop isop iso 1k
-Vtxp txp 0 pwl(0 0 0.5u 0 0.502u {hi} 0.8u {hi} 0.802u 0 {t0+4.2u} 0 {t0+4.2u+2n} {hi} {t0+4.5u} {hi} {t0+4.5u+2n} 0)
+Vtxp txp 0 pwl(0 0 0.5u 0 0.502u {hi} 0.8u {hi} 0.802u 0 {t0+4.2u} 0 {t0+4.2u+2n} {hi} {t0+4.4u} {hi} {t0+4.4u+2n} 0)
 Rtxp txp tx 1k
 Vstp stp 0 pwl(0 0 {t0+4.2u} 0 {t0+4.2u+2n} {hi})
 Rstp stp shs_t 1k

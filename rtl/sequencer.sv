@@ -44,7 +44,7 @@ module sequencer (
     localparam int SHR_B_ON   = 42;
     localparam int ISO_ON     = 41;
     localparam int TX_ON      = 42;
-    localparam int TX_OFF     = 45;
+    localparam int TX_OFF     = 44;
     localparam int ISO_OFF    = 46;
     localparam int SHS_T_ON   = 42;
     localparam int SHS_T_OFF  = 60;

@@ -28,7 +28,7 @@ module sequencer_tb;
     string names[NUM_OUTPUTS] = '{"rst", "tx", "iso", "sel", "col_en", "az", "azp", "shr_b", "shr_t", "shs_b", "shs_t", "done"};
     bit    idle[NUM_OUTPUTS]     = '{1, 0, 0, 0, 0, 1, 1, 1, 0, 1, 0, 0};
     real   begin_us[NUM_OUTPUTS] = '{1.0, 4.2, 4.1, 0.0, 0.0, 2.5, 2.6, 4.0, 2.6, 5.9, 4.2, 6.1};
-    real   end_us[NUM_OUTPUTS]   = '{6.5, 4.5, 4.6, 6.5, 6.5, 6.5, 6.5, 4.2, 4.1, 6.1, 6.0, 1.0e9};
+    real   end_us[NUM_OUTPUTS]   = '{6.5, 4.4, 4.6, 6.5, 6.5, 6.5, 6.5, 4.2, 4.1, 6.1, 6.0, 1.0e9};
 
     localparam real READ_US = 6.5;
 
