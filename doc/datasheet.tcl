@@ -64,11 +64,10 @@ puts "| ib_sf, ib_cas, ib_ota | 1 uA, 1 uA, 2 uA drawn out of the pins |"
 # their schematics, which values.csv gives as "schematic". Only the stability bench has no core.
 set without_core {ota_stability}
 
-# Reads behind a row, named beside it. The misses named here are those of the gain64 bench's
-# post log in the cited run, and the text must follow it when the circuit changes.
+# Reads behind a row, named beside it
 set reads {
-    gain64_accuracy "worse of a 20 e- and a 50 e- read, each against a 0 e- read; the 20 e- read misses at ff_hot"
-    gain64_accuracy_pre_layout "worse of a 20 e- and a 50 e- read, each against a 0 e- read; both miss at ff_hot, the 20 e- read at tt too"
+    gain64_accuracy "worse of a 20 e- and a 50 e- read, each against a 0 e- read"
+    gain64_accuracy_pre_layout "worse of a 20 e- and a 50 e- read, each against a 0 e- read"
 }
 
 foreach {name rows} $tables {

@@ -546,13 +546,13 @@ named in the README unless a row says otherwise.
        the stand-in reaches 3.0 e- only with Ts of at most about 1.67 us, while gain 64 needs at
        least 1.54 to 1.65 us to settle.
      - blocker
-     - Not mended yet. Ts stays 2.0 us. With the output reset to 1.4 V at gain 64, signoff's
+     - Not mended yet. Ts is 1.9 us. With the output reset to 1.4 V at gain 64, signoff's
        extraction meets gain 64 at every corner at 2 uA. A faster loop (2.5 and 3 uA) was tried
        and passes more of the follower's white noise: read noise on signoff's extraction reaches
        3.01 and 3.05 e- at ff_hot (design note on the output reference). The interval's budget
        against both rows is still to be made.
-     - stand-in rows read_noise_pre_layout and gain64_accuracy_pre_layout at ff_hot, both in
-       signoff/pending with their figures.
+     - stand-in row read_noise_pre_layout at ff_hot, in signoff/pending with its figure;
+       gain64_accuracy_pre_layout is met.
    * - The reset-level window left out the line's residual when iso closes and the crossing ff,
        105 C, 2.97 V, where no fixed level serves both gain 8 and gain 64.
      - major
@@ -588,8 +588,8 @@ named in the README unless a row says otherwise.
      - the clean-clone CI run in the README, with each bench's time.
    * - A 20 e- read at gain 64 is 4.8 % low at ff_hot on signoff's extraction.
      - major
-     - Not mended. The gain64 bench judges its worse read of 20 and 50 e-.
-     - gain64_accuracy row, in signoff/pending.
+     - XM2b's gate moved from casc_p to two diodes above ground, and the interval to 1.9 us.
+     - gain64_accuracy rows, both reads.
 
 Review of the output reference
 ------------------------------

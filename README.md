@@ -26,37 +26,39 @@ pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from 
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| conversion gain at the column line (cg bench) | >= 35 uV/e- | 188.2 | 183.0 | 190.1 | extracted core |
-| the same with the kit's pre-layout geometry (stand-in, own row) | >= 35 uV/e- | 162.9 | 159.5 | 162.1 | stand-in |
-| conversion gain of the drawn core alone (cg bench, column_core.toml) | >= 35 uV/e- | 188.2 | 183.6 | 190.3 | extracted |
-| read noise at gain 64 per photo-electron, estimate from .noise (noise bench) | <= 3 e- rms | 2.28 | 1.90 | 2.92 | extracted core |
-| the same with the kit's pre-layout geometry (stand-in, own row) | <= 3 e- rms | 2.64 | 2.25 | 3.27 | stand-in |
-| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.062 |  |  | extracted core |
-| gain-64 error, worse of a 20 e- and a 50 e- read against a 0 e- read (gain64 bench) | within 3 % | -0.63 | -1.39 | -4.77 | extracted core |
-| the same with the kit's pre-layout geometry (stand-in, own row) | within 3 % | -4.96 | -1.66 | -8.42 | stand-in |
-| read time, 0/100/1000 e- at gain 8 (read bench) | <= 20 us | 6.21 | 6.21 | 6.21 | extracted core |
-| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.266 | 10.151 | 10.181 | extracted core |
-| the same with the kit's pre-layout geometry (stand-in, own row) | 9.8 to 10.2 | 9.984 | 10.069 | 9.778 | stand-in |
+| conversion gain at the column line (cg bench) | >= 35 uV/e- | 188.0 | 182.9 | 189.9 | extracted core |
+| the same with the kit's pre-layout geometry (stand-in, own row) | >= 35 uV/e- | 162.7 | 159.4 | 162.0 | stand-in |
+| conversion gain of the drawn core alone (cg bench, column_core.toml) | >= 35 uV/e- | 188.2 | 183.7 | 190.3 | extracted |
+| read noise at gain 64 per photo-electron, estimate from .noise (noise bench) | <= 3 e- rms | 2.23 | 1.88 | 2.95 | extracted core |
+| the same with the kit's pre-layout geometry (stand-in, own row) | <= 3 e- rms | 2.60 | 2.21 | 3.29 | stand-in |
+| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.115 |  |  | extracted core |
+| gain-64 error, worse of a 20 e- and a 50 e- read against a 0 e- read (gain64 bench) | within 3 % | -1.70 | -1.54 | -1.86 | extracted core |
+| the same with the kit's pre-layout geometry (stand-in, own row) | within 3 % | -2.15 | -1.29 | -1.16 | stand-in |
+| read time, 0/100/1000 e- at gain 8 (read bench) | <= 20 us | 6.11 | 6.11 | 6.11 | extracted core |
+| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.261 | 10.204 | 10.164 | extracted core |
+| the same with the kit's pre-layout geometry (stand-in, own row) | 9.8 to 10.2 | 9.970 | 10.114 | 9.787 | stand-in |
 | follower terminal pair over the run (read bench) | <= 1.5 V | 1.06 | 1.11 | 1.06 | extracted core |
-| column power (read bench) | <= 200 uW at tt | 99.0 |  |  | extracted core |
-| amplifier phase margin, lowest of six loop states (stability bench) | >= 60 deg | 76.1 | 70.1 | 75.7 | schematic |
-| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 10.266 | 10.151 | 10.181 | extracted core |
-| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | +0.02 | -0.03 | -0.04 | extracted core |
-| follower pair, bright and saturated pixel (bright bench, own row) | <= 1.5 V | 1.18 | 1.24 | 0.94 | extracted core |
+| column power (read bench) | <= 200 uW at tt | 105.6 |  |  | extracted core |
+| amplifier phase margin, lowest of six loop states (stability bench) | >= 60 deg | 76.0 | 76.7 | 74.9 | schematic |
+| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 10.261 | 10.204 | 10.164 | extracted core |
+| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | +0.03 | +0.01 | -0.05 | extracted core |
+| follower pair, bright and saturated pixel (bright bench, own row) | <= 1.5 V | 1.16 | 1.25 | 0.94 | extracted core |
 | follower pair, row selected after the line rose with no row selected (line_high bench, own row) | <= 1.5 V | 1.06 | 1.12 | 0.94 | extracted core |
 | line keeper's follower pair (line_high bench, own row) | <= 1.5 V | 0.89 | 1.00 | 0.75 | extracted core |
 | sequencer self-checking bench and reset test (Icarus) | 0 failures, 0 unknown | 0, 0 | | | RTL |
 
-Every figure is from the whole sign-off runs of CI on a clean clone of commit bc0b554, which holds
+Every figure is from the whole sign-off runs of CI on a clean clone of commit b339bc3, which holds
 the circuits and benches of this tree (`signoff run signoff/column_core.toml` and `signoff run
-signoff/column.toml`, run by `.ci/run` with an empty HOME, ended 2026-12-22 18:23 UTC).
+signoff/column.toml`, run by `.ci/run` with an empty HOME, ended 2026-12-22 23:56 UTC).
 
 The gain64 bench reads 0, 20 and 50 e- and its row takes the worse of the two signal reads. In
-that run the 20 e- read gave -0.09, -1.39 and -4.77 % at tt, ss_cold and ff_hot, and the 50 e-
-read -0.63, -0.84 and -0.29 %, so a 20 e- read misses the row at ff_hot. On the stand-in the
-20 e- read gave -4.96, -1.55 and -8.42 % and the 50 e- read -1.39, -1.66 and -7.72 %, so a 20 e-
-read misses at tt and ff_hot and a 50 e- read at ff_hot (design note on gain 64 at small
-signals).
+that run the 20 e- read gave -1.70, -1.54 and -1.86 % at tt, ss_cold and ff_hot, and the 50 e-
+read -1.41, -1.12 and -1.62 %. On the stand-in the 20 e- read gave -2.15, -0.91 and +0.33 % and
+the 50 e- read -1.58, -1.29 and -1.16 %. About 1.1 % of each is static, from the 0.07 fF between
+amp and sum in the drawn core, which adds to the 6.3 fF feedback unit. The amplifier's upper NMOS
+cascode has its gate on two diodes above ground, so that it stays in saturation over the gain-64
+range and the loop settles at the same speed below the reset level as at it (design note on gain
+64 at small signals).
 
 "extracted" means the netlist extracted from layout/column_core.py; "extracted core" means that
 netlist for the pixel, column source and amplifier, with the other cells (other rows, line keeper,
@@ -76,17 +78,15 @@ The amplifier's output starts each read at the bench reference vref: 1.4 V at ga
 gate-source voltage, 0.69 to 0.87 V, and the dark read's pedestal took the gain-64 output below the
 range where the amplifier has its gain, which cost gain 64 up to 7 %.
 
-Seven rows are missed and open in signoff/pending with their figures. Gain 64 at a 20 e- read is
-4.77 % low at ff_hot: the output is still rising at the signal sample, and part of the signal
-settles with it (design note on gain 64 at small signals). The 1000/100 e- ratio of the
-read and power-up benches (three rows) is 10.27 at tt, because the coupling between the photodiode node and the
-sense node costs a small signal a larger share than a large one (design note on the read ratio).
-On the stand-in the ratio is 9.78 at ff_hot, read noise is 3.27 e- at ff_hot, and gain 64 is 5.0 %
-low at tt and 8.4 % low at ff_hot. The last two need the same interval: a faster amplifier settles gain 64 on the
-stand-in (-1.5 % at 3 uA for a 50 e- read, with the reference at 1.55 V) but passes more of the follower's white noise, and read noise on signoff's
-extraction then exceeds 3 e- at ff_hot. Read noise is per photo-electron, through the transfer
-gate's efficiency (0.82 on signoff's extraction, 0.85 to 0.87 on the stand-in) that the noise bench
-measures. The stretch row (1.5 e- at tt) is missed at 2.28 e-.
+Five rows are missed and open in signoff/pending with their figures. The 1000/100 e- ratio of the
+read and power-up benches (three rows) is 10.26 at tt and 10.20 at ss_cold, because the coupling
+between the photodiode node and the sense node costs a small signal a larger share than a large one
+(design note on the read ratio). On the stand-in the ratio is 9.79 at ff_hot and read noise is
+3.29 e- at ff_hot. The interval between the samples is 1.9 us: a shorter one lowers the shot noise
+of the follower's gate current but takes settling time from gain 64, and a faster amplifier passes
+more of the follower's white noise. Read noise is per photo-electron, through the transfer gate's
+efficiency (0.81 to 0.82 on signoff's extraction, 0.86 to 0.87 on the stand-in) that the noise
+bench measures. The stretch row (1.5 e- at tt) is missed at 2.23 e-.
 
 The row's photodiode is emptied by its own electronic shutter, a tx pulse while rst is high, before
 every exposure. The bench photodiode's clear is no longer used: on the extracted core a read after
@@ -97,7 +97,7 @@ is left well above that level after tx (design note on the extracted core).
 
 The plan's budget next to the noise bench's per-device listing, on signoff's extraction at tt and
 ff_hot and on the stand-in at ff_hot. Every figure is an estimate from .noise of the amplification
-phase, weighted by the double-sampling transfer with Ts = 2.0 us, referred to charge on the sense
+phase, weighted by the double-sampling transfer with Ts = 1.9 us, referred to charge on the sense
 node (the bench's listing per photo-electron times its transfer efficiency). The listing is from
 the clean-clone CI run named above.
 Devices are grouped by the nets they connect to, and a group is the root-sum-square of its devices.
@@ -105,14 +105,14 @@ The listing covers the twelve largest devices, so the smallest are left out.
 
 | source | plan, tt | extracted core, tt | plan, ff_hot | extracted core, ff_hot | stand-in, ff_hot |
 |---|---|---|---|---|---|
-| follower (noise charge and gate shot noise) | 1.9 | 1.84 | 2.6 | 2.35 | 2.81 |
-| column source (mirror) | 0.4 | 0.09 | 0.5 | 0.10 | 0.12 |
-| amplifier (reference, input device, load) | 0.5 | 0.21 | 0.6 | 0.22 | 0.26 |
-| tx, rst, select | (in the line above) | 0.07 | (in the line above) | 0.32 | 0.31 |
-| input switch | (in the line above) | 0.04 | (in the line above) | 0.04 | 0.04 |
-| total per sense-node electron | 2.0 | 1.86 | 2.7 | 2.39 | 2.84 |
-| transfer efficiency | | 0.817 | | 0.817 | 0.870 |
-| total per photo-electron | | 2.28 | | 2.92 | 3.27 |
+| follower (noise charge and gate shot noise) | 1.9 | 1.81 | 2.6 | 2.36 | 2.84 |
+| column source (mirror) | 0.4 | 0.09 | 0.5 | 0.10 | 0.13 |
+| amplifier (reference, input device, load) | 0.5 | 0.21 | 0.6 | 0.24 | 0.28 |
+| tx, rst, select | (in the line above) | 0.06 | (in the line above) | 0.32 | 0.31 |
+| input switch | (in the line above) | 0.04 | (in the line above) | 0.04 | 0.05 |
+| total per sense-node electron | 2.0 | 1.83 | 2.7 | 2.40 | 2.88 |
+| transfer efficiency | | 0.820 | | 0.814 | 0.874 |
+| total per photo-electron | | 2.23 | | 2.95 | 3.29 |
 
 The follower's DC gate current in the same runs is 64 fA at tt and 182 fA at ff_hot on signoff's
 extraction, and 363 fA at ff_hot on the stand-in.
@@ -132,9 +132,10 @@ rst opens at 1 us, and the line settles with it at 1 uA. amp sits at the input d
 while az is high and moves to vref (0.85 V at gain 8) when azp falls at 2.6 us. While tx is high
 (4.2 to 4.5 us) the sense node is lifted by the transfer gate and the line follows; iso keeps the
 amplifier at its reset level until 4.7 us. The amplifier then settles at its signal level before
-the signal sample at 6.0 us, and outr and outs hold the two samples.
+the signal sample at 6.0 us, and outr and outs hold the two samples. That run predates the present read timing
+and amplifier: iso now closes at 4.6 us and the signal sample is taken at 5.9 us. The plot was not drawn again, as gnuplot is not installed on this machine.
 
-The drawn core (pixel, column source and amplifier, 75 x 82 um) is written by layout/column_core.py
+The drawn core (pixel, column source and amplifier, 81 x 82 um) is written by layout/column_core.py
 with the kit's PCells; signoff/column_core.toml checks its DRC and LVS and simulates its extracted
 netlist.
 
@@ -148,7 +149,7 @@ netlist.
 | other rows | cells/pixel_rows.spice | 1023 off select devices and followers, 1.2 pF of line |
 | line keeper | cells/column.spice | a dummy row selected whenever the column's row is not, follower gate on vrst, so the line never rises to VDDA; 60 fF on its node against the select's kick |
 | column source | cells/csrc.spice | cascoded PMOS mirror, 1 uA from ib_sf = 1 uA, a 5.5 uA boost while rst, col_en and the row select are high, mirror gate held on a MIM capacitor while az is low, steered into vsfd while disabled, line clamped to vsfd |
-| amplifier | cells/ota.spice | cascoded common source with two-level cascodes, 20 uA branch from ib_ota = 2 uA, NMOS reset switch (a cell of its own) with a half-size dummy |
+| amplifier | cells/ota.spice | cascoded common source with two-level cascodes, the upper NMOS cascode's gate on two diodes above ground, 20 uA branch from ib_ota = 2 uA, NMOS reset switch (a cell of its own) with a half-size dummy |
 | gain array | cells/gain_array.spice | input switch opened by iso, a 0.95 pF MIM load on the input plate, 64 unit MIM caps in, 1 + 63 switched units in feedback, gain 64/(1 + code), deselected banks tied to the feedback plates, the feedback plates on vref while az is high and back on amp when azp falls, a 0.5 pF load on amp during reset |
 | double sampling | cells/cds.spice | two 0.22 pF MIM caps, top-plate transmission gates, bottom-plate switches to ground |
 | level shifter | cells/level_shift.spice | cross-coupled, MIM caps that make it power up with its output low, edges of a few ns |
@@ -166,10 +167,10 @@ Clocks of 100 ns from the start pulse; each pulse is high over the window given.
 | az | idle | 25 | amplifier reset; the column source's mirror gate is held from here on |
 | azp | idle | 26 | feedback plates on vref; they rejoin amp one clock after az falls, so the two paths never overlap |
 | shr_t, shr_b | 26, idle | 41, 40 | reset sample taken when shr_b falls at 40 |
-| iso | 41 | 47 | input capacitor parted from the line |
+| iso | 41 | 46 | input capacitor parted from the line |
 | tx | 42 | 45 | transfer |
-| shs_t, shs_b | 42, idle | 61, 60 | signal sample taken when shs_b falls at 60 |
-| done | 62 | next start | held outputs valid |
+| shs_t, shs_b | 42, idle | 60, 59 | signal sample taken when shs_b falls at 59, 1.9 us after the reset sample |
+| done | 61 | next start | held outputs valid |
 
 Between reads, with rst high, tx follows the sequencer's shutter input, one clock late. A shutter
 pulse empties the photodiode into the reset sense node and starts the exposure. A shutter raised
@@ -230,37 +231,39 @@ on one lock (RECORDS_LOCK, /tmp/dunlin-records.lock unless set), so one record r
 machine at a time whichever checkout starts it. RECORD_PARALLEL sets how many runs
 cosim-variants makes at once (4 unless set). Either script, called with a few case names after
 its two folders, runs only those (see its usage line) and says so in its document. Both records
-were made before the gain64 bench took its 20 e- read and have not been made again: their gain64
-cases read 0 and 50 e- only, and the generator of doc/cosim_variants.md now tabulates both signal
-reads.
+were made before the gain64 bench took its 20 e- read, before the amplifier's upper NMOS cascode
+took its own bias and before the interval became 1.9 us, and have not been made again: their
+gain64 cases read 0 and 50 e- only, and their figures are of the earlier amplifier and timing. A
+run of `make crossings` on commit b339bc3 was stopped after 7 of its 32 cases for want of time;
+the design note on gain 64 at small signals gives the figures of those 7.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit bc0b554 with an empty HOME (the run named under Results) took
-16 min 23 s of wall time on 8 cores and 113.9 CPU minutes (user and system time of the whole run,
-from /usr/bin/time). signoff runs the benches in parallel, one ngspice thread each. The run time of
-each bench's runs, from the time each run's deck was written to the last write of its log, added
-over its corners and samples:
+`.ci/run` on a clean clone of commit b339bc3 with an empty HOME (the run named under Results) took
+23 min 5 s of wall time on 8 cores and 125.0 CPU minutes (user and system time of the whole run,
+from /usr/bin/time). `make crossings` ran on the same machine for the whole of that run, three
+ngspice runs at a time, so the wall time and the run times below are longer than CI's own; the
+clean-clone run of bc0b554, alone on the machine, took 16 min 23 s and 113.9 CPU minutes. signoff
+runs the benches in parallel, one ngspice thread each. The run time of each bench's runs, from the
+time each run's deck was written to the last write of its log, added over its corners and samples:
 
 | bench | runs | run time (min) | longest run |
 |---|---|---|---|
-| powerup | 3 | 19.0 | ss_cold, 9.6 min |
-| gain64 | 3 | 17.7 | ss_cold, 7.7 min |
-| gain64_pre_layout | 3 | 16.5 | ss_cold, 7.0 min |
-| offset | 30 | 14.9 | 0.5 min |
-| read | 3 | 14.0 | ss_cold, 5.9 min |
-| read_pre_layout | 3 | 12.7 | ss_cold, 5.5 min |
-| noise_pre_layout | 3 | 5.3 | ss_cold, 2.3 min |
-| noise | 3 | 4.9 | ss_cold, 2.1 min |
-| line_high | 3 | 3.5 | ss_cold, 1.5 min |
-| the rest (cg, cg_pre_layout, bright, stability, sequencer) | | 1.0 | |
+| powerup | 3 | 26.1 | ss_cold, 12.9 min |
+| gain64 | 3 | 24.7 | ss_cold, 10.6 min |
+| offset | 30 | 23.6 | 1.1 min |
+| gain64_pre_layout | 3 | 22.7 | ss_cold, 9.3 min |
+| read | 3 | 18.3 | ss_cold, 8.0 min |
+| read_pre_layout | 3 | 17.8 | ss_cold, 7.4 min |
+| noise_pre_layout | 3 | 9.5 | ss_cold, 3.9 min |
+| noise | 3 | 7.8 | ss_cold, 3.8 min |
+| line_high | 3 | 5.1 | ss_cold, 2.4 min |
+| the rest (cg, cg_pre_layout, bright, stability, sequencer) | | 1.6 | |
 
-These add up to 110 run-minutes. The gain64 bench's fourth read, the 20 e- one, takes its simulated
-time and the stand-in's from 28 to 36 us. The largest totals are the co-simulated whole-column benches. The offset bench's
-30 mismatch samples take their controls from sources at the sequencer's timing rather than from the
-co-simulation, which the read bench covers at every corner, and that took it from about 67 s to
-29 s a sample on this machine. On a machine with 2 cores the same work is about 57 minutes of wall
-time.
+These add up to 157 run-minutes. The largest totals are the co-simulated whole-column benches. The
+offset bench's 30 mismatch samples take their controls from sources at the sequencer's timing
+rather than from the co-simulation, which the read bench covers at every corner. On a machine with
+2 cores the same work, at the run times above, is about 80 minutes of wall time.
 
 ## Layout of the tree
 

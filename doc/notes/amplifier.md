@@ -5,7 +5,7 @@ its own (gain sweep, closed-loop steps, noise at gain 64).
 
 - The DC gain stopped near 62 to 66 dB at the top of the output range. The single NMOS
   cascode reached impact ionization at a drain-source voltage near 2.5 V. A second NMOS
-  cascode (XM2b), gated from the PMOS cascode bias, splits that voltage.
+  cascode (XM2b) splits that voltage.
 - At the reset level at ff_hot the gain was about 76 dB: only 0.65 V was left for the NMOS
   stack, and the PMOS cascode avalanched at 2.7 V. Fix: the upper PMOS cascode XM3b, XM2 at
   100/2.5 um, and the triode device that sets XM1's drain at L = 2 um. The lowest DC gain is
