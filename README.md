@@ -132,8 +132,10 @@ rst opens at 1 us, and the line settles with it at 1 uA. amp sits at the input d
 while az is high and moves to vref (0.85 V at gain 8) when azp falls at 2.6 us. While tx is high
 (4.2 to 4.5 us) the sense node is lifted by the transfer gate and the line follows; iso keeps the
 amplifier at its reset level until 4.7 us. The amplifier then settles at its signal level before
-the signal sample at 6.0 us, and outr and outs hold the two samples. That run predates the present read timing
-and amplifier: iso now closes at 4.6 us and the signal sample is taken at 5.9 us. The plot was not drawn again, as gnuplot is not installed on this machine.
+the signal sample at 6.0 us, and outr and outs hold the two samples. That run predates the
+present read timing and amplifier: tx now falls at 4.4 us, iso closes at 4.6 us and the signal
+sample is taken at 5.9 us. The plot was not drawn again, as gnuplot is not installed on this
+machine.
 
 The drawn core (pixel, column source and amplifier, 81 x 82 um) is written by layout/column_core.py
 with the kit's PCells; signoff/column_core.toml checks its DRC and LVS and simulates its extracted
@@ -168,7 +170,7 @@ Clocks of 100 ns from the start pulse; each pulse is high over the window given.
 | azp | idle | 26 | feedback plates on vref; they rejoin amp one clock after az falls, so the two paths never overlap |
 | shr_t, shr_b | 26, idle | 41, 40 | reset sample taken when shr_b falls at 40 |
 | iso | 41 | 46 | input capacitor parted from the line |
-| tx | 42 | 45 | transfer |
+| tx | 42 | 44 | transfer |
 | shs_t, shs_b | 42, idle | 60, 59 | signal sample taken when shs_b falls at 59, 1.9 us after the reset sample |
 | done | 61 | next start | held outputs valid |
 
