@@ -80,11 +80,12 @@ the follower's drain), but in the whole run it took the stand-in's read noise at
 to 3.55 e- and its 1000/100 e- ratio from 9.77 to 9.28, with the follower near the edge of
 saturation on the kit's whole model. A shorter interval cuts the shot noise of the follower's gate
 current, which grows with it, and costs gain 64 only the settling time that it removes. With the loop now linear over the recovery,
-iso can close one clock after tx falls and give the output the same 1.3 us to settle as before.
-With the 0.3 us transfer pulse that was not enough on the stand-in: the clean-clone CI run of
-commit c9d1e4f gave +4.85 to +8.01 % there (its waveforms were not examined). A transfer pulse of
-0.2 us lets the line rise less while the sense node is kicked. So tx is high from clock 42 to 44, iso closes at
-46 and the signal sample is taken at 59, and the interval is 1.9 us. The shorter pulse moved the
+iso can close at clock 46 and give the output the same 1.3 us to settle as before. With the
+0.3 us transfer pulse that is one clock after tx falls, which was not enough on the stand-in: the
+clean-clone CI run of commit c9d1e4f gave +4.85 to +8.01 % there (its waveforms were not
+examined). A transfer pulse of 0.2 us lets the line rise less while the sense node is kicked and
+leaves two clocks again between tx and iso. So tx is high from clock 42 to 44, iso closes at 46 and
+the signal sample is taken at 59, and the interval is 1.9 us. The shorter pulse moved the
 noise bench's transfer efficiency at ff_hot from 0.813 to 0.814.
 
 ## Where it stands
