@@ -26,12 +26,16 @@ XM6 casc_n casc_n bias_n vss sg13_hv_nmos w=10u l=2.5u ng=1      $ XM2 at 1/10 o
 XM7 bias_n casc_n vss vss sg13_hv_nmos w=0.3u l=2u ng=1          $ triode, sets XM1 drain near 0.3 V
 
 * NMOS upper cascode bias
-* The gate of XM2b is two diodes above ground, so XM2b stays in saturation from about 1.1 V up at
-* every supply. In triode it would hang mid_n, with XM2's wide drain, on amp and slow the gain-64
-* loop below the reset level.
+* The gate of XM2b is one long diode above ground, run far above its threshold. Its threshold and
+* its overdrive move against each other over the corners, so casc_b stays near 1.77 V at all three,
+* and mid_n, a gate-source voltage of XM2b below it, is lowest in the cold: about 0.75, 0.81 and
+* 0.89 V at ss_cold, tt and ff_hot. XM2b then leaves triode near 0.9 V at ss_cold, where the gain-8
+* reads settle from vref = 0.85 V, and near 1.0 V at tt and 1.1 V at ff_hot. In triode it hangs
+* mid_n, with XM2's wide drain, on amp, and a read's gain depends on the level it settles at. A
+* shorter diode lowers mid_n at ff_hot too, and with it the stand-in's 1000/100 e- ratio there
+* (design note on the read ratio).
 XM12 casc_b ib_ota vdda vdda sg13_hv_pmos w=8u l=4u ng=1         $ copy of XMref, 2 uA
-XM13 casc_b casc_b mid_b vss sg13_hv_nmos w=2u l=1u ng=1         $ XM2b at 1/10 of its current, so mid_n sits near mid_b
-XM14 mid_b mid_b vss vss sg13_hv_nmos w=0.5u l=2u ng=1           $ sets mid_n near 0.9 V, 0.5 V over stack_n
+XM13 casc_b casc_b vss vss sg13_hv_nmos w=0.3u l=10u ng=1        $ 1.1 V over its threshold at 2 uA
 
 * PMOS cascode bias
 XM8 sink_n casc_n vss vss sg13_hv_nmos w=0.3u l=2u ng=1          $ copy of XM7

@@ -373,9 +373,8 @@ def draw_amplifier(layout):
         Mos("XM1", "nmosHV", "20u", "1.8u", 2, "vss", "stack_n", "sum"),
         Mos("XM7", "nmosHV", "0.3u", "2u", 1, "vss", "bias_n", "casc_n"),
         Mos("XM8", "nmosHV", "0.3u", "2u", 1, "vss", "sink_n", "casc_n"),
-        Mos("XM13", "nmosHV", "2u", "1u", 1, "mid_b", "casc_b", "casc_b"),
-        Mos("XM14", "nmosHV", "0.5u", "2u", 1, "vss", "mid_b", "mid_b"),
-    ], ["amp", "mid_n", "vss", "stack_n", "bias_n", "sink_n", "sum", "casc_b", "mid_b"], "top", start)
+        Mos("XM13", "nmosHV", "0.3u", "10u", 1, "vss", "casc_b", "casc_b"),
+    ], ["amp", "mid_n", "vss", "stack_n", "bias_n", "sink_n", "sum", "casc_b"], "top", start)
 
     # rows, top to bottom, n-well and substrate rings between them
     rows = [load, cascode_p, cascode_n, input_row]
@@ -434,7 +433,6 @@ def draw_amplifier(layout):
     riser(canvas, "casc_n", centre_of(cascode_n, "XM6"), [cascode_n])
     riser(canvas, "casc_b", centre_of(input_row, "XM2b"), [input_row])
     riser(canvas, "casc_b", centre_of(input_row, "XM13"), [input_row])
-    riser(canvas, "mid_b", centre_of(input_row, "XM14"), [input_row])
     riser(canvas, "casc_n", (centre_of(input_row, "XM7") + centre_of(input_row, "XM8")) / 2, [cascode_n, input_row])
     riser(canvas, "sum", centre_of(input_row, "XM1"), [input_row])
 
