@@ -78,8 +78,13 @@ foreach {name rows} $tables {
     puts "|---|---|---|---|---|"
     foreach entry $rows {
         lassign $entry row where value unit netlist
+        # Ratios are given to three decimals, as in the README, so that 10.204 never reads as 10.2
         if {[string is double -strict $value]} {
-            set value [format %.4g $value]
+            if {[string match *ratio* $row]} {
+                set value [format %.3f $value]
+            } else {
+                set value [format %.4g $value]
+            }
         }
         if {$name eq "column" && $netlist eq "schematic" && $row ni $without_core} {
             if {[string match *_pre_layout $row]} {

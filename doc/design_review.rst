@@ -588,8 +588,13 @@ named in the README unless a row says otherwise.
      - the clean-clone CI run in the README, with each bench's time.
    * - A 20 e- read at gain 64 is 4.8 % low at ff_hot on signoff's extraction.
      - major
-     - XM2b's gate moved from casc_p to two diodes above ground, and the interval to 1.9 us.
+     - XM2b's gate moved from casc_p to its own bias, casc_b, and the interval to 1.9 us.
      - gain64_accuracy rows, both reads.
+   * - With two diodes on casc_b, the gain-8 ratio at ss_cold rose to 10.204: XM2b in triode at
+       the low levels.
+     - minor
+     - casc_b from one 0.3/10 um diode; mid_n near 0.75 V at ss_cold.
+     - read_ratio, powerup_ratio; read_ratio_pre_layout at ff_hot.
 
 Review of the output reference
 ------------------------------

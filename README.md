@@ -26,39 +26,40 @@ pulses to the 3.3 V analog supply. A SystemVerilog sequencer runs the read from 
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| conversion gain at the column line (cg bench) | >= 35 uV/e- | 188.0 | 182.9 | 189.9 | extracted core |
-| the same with the kit's pre-layout geometry (stand-in, own row) | >= 35 uV/e- | 162.7 | 159.4 | 162.0 | stand-in |
-| conversion gain of the drawn core alone (cg bench, column_core.toml) | >= 35 uV/e- | 188.2 | 183.7 | 190.3 | extracted |
+| conversion gain at the column line (cg bench) | >= 35 uV/e- | 188.2 | 183.0 | 190.0 | extracted core |
+| the same with the kit's pre-layout geometry (stand-in, own row) | >= 35 uV/e- | 162.7 | 159.5 | 161.9 | stand-in |
+| conversion gain of the drawn core alone (cg bench, column_core.toml) | >= 35 uV/e- | 188.2 | 183.8 | 190.3 | extracted |
 | read noise at gain 64 per photo-electron, estimate from .noise (noise bench) | <= 3 e- rms | 2.23 | 1.88 | 2.95 | extracted core |
-| the same with the kit's pre-layout geometry (stand-in, own row) | <= 3 e- rms | 2.60 | 2.21 | 3.29 | stand-in |
-| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.115 |  |  | extracted core |
-| gain-64 error, worse of a 20 e- and a 50 e- read against a 0 e- read (gain64 bench) | within 3 % | -1.70 | -1.54 | -1.86 | extracted core |
-| the same with the kit's pre-layout geometry (stand-in, own row) | within 3 % | -2.15 | -1.29 | -1.16 | stand-in |
+| the same with the kit's pre-layout geometry (stand-in, own row) | <= 3 e- rms | 2.61 | 2.21 | 3.33 | stand-in |
+| column offset sigma, 30 mismatch samples (offset bench) | <= 1 mV | 0.073 |  |  | extracted core |
+| gain-64 error, worse of a 20 e- and a 50 e- read against a 0 e- read (gain64 bench) | within 3 % | -1.85 | -1.58 | -1.82 | extracted core |
+| the same with the kit's pre-layout geometry (stand-in, own row) | within 3 % | -1.32 | -1.65 | -1.11 | stand-in |
 | read time, 0/100/1000 e- at gain 8 (read bench) | <= 20 us | 6.11 | 6.11 | 6.11 | extracted core |
-| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.261 | 10.204 | 10.164 | extracted core |
-| the same with the kit's pre-layout geometry (stand-in, own row) | 9.8 to 10.2 | 9.970 | 10.114 | 9.787 | stand-in |
+| dark-subtracted 1000/100 e- ratio (read bench) | 9.8 to 10.2 | 10.226 | 10.163 | 10.171 | extracted core |
+| the same with the kit's pre-layout geometry (stand-in, own row) | 9.8 to 10.2 | 9.943 | 10.064 | 9.791 | stand-in |
 | follower terminal pair over the run (read bench) | <= 1.5 V | 1.06 | 1.11 | 1.06 | extracted core |
 | column power (read bench) | <= 200 uW at tt | 105.6 |  |  | extracted core |
-| amplifier phase margin, lowest of six loop states (stability bench) | >= 60 deg | 76.0 | 76.7 | 74.9 | schematic |
-| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 10.261 | 10.204 | 10.164 | extracted core |
-| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | +0.03 | +0.01 | -0.05 | extracted core |
+| amplifier phase margin, lowest of six loop states (stability bench) | >= 60 deg | 72.7 | 70.0 | 74.0 | schematic |
+| ratio after a VDDA ramp with VDDL absent (powerup bench, own row) | 9.8 to 10.2 | 10.224 | 10.163 | 10.168 | extracted core |
+| dark read after the ramp against a later one (powerup bench, own row) | within 1 mV | +0.02 | -0.02 | -0.03 | extracted core |
 | follower pair, bright and saturated pixel (bright bench, own row) | <= 1.5 V | 1.16 | 1.25 | 0.94 | extracted core |
 | follower pair, row selected after the line rose with no row selected (line_high bench, own row) | <= 1.5 V | 1.06 | 1.12 | 0.94 | extracted core |
 | line keeper's follower pair (line_high bench, own row) | <= 1.5 V | 0.89 | 1.00 | 0.75 | extracted core |
 | sequencer self-checking bench and reset test (Icarus) | 0 failures, 0 unknown | 0, 0 | | | RTL |
 
-Every figure is from the whole sign-off runs of CI on a clean clone of commit b339bc3, which holds
+Every figure is from the whole sign-off runs of CI on a clean clone of commit 1572f2e, which holds
 the circuits and benches of this tree (`signoff run signoff/column_core.toml` and `signoff run
-signoff/column.toml`, run by `.ci/run` with an empty HOME, ended 2026-12-22 23:56 UTC).
+signoff/column.toml`, run by `.ci/run` with an empty HOME, ended 2026-12-23 05:28 UTC).
 
 The gain64 bench reads 0, 20 and 50 e- and its row takes the worse of the two signal reads. In
-that run the 20 e- read gave -1.70, -1.54 and -1.86 % at tt, ss_cold and ff_hot, and the 50 e-
-read -1.41, -1.12 and -1.62 %. On the stand-in the 20 e- read gave -2.15, -0.91 and +0.33 % and
-the 50 e- read -1.58, -1.29 and -1.16 %. About 1.1 % of each is static, from the 0.07 fF between
+that run the 20 e- read gave -1.85, -1.58 and -1.82 % at tt, ss_cold and ff_hot, and the 50 e-
+read -1.47, -1.11 and -1.61 %. On the stand-in the 20 e- read gave -0.36, -1.53 and +0.36 % and
+the 50 e- read -1.32, -1.65 and -1.11 %. About 1.1 % of each is static, from the 0.07 fF between
 amp and sum in the drawn core, which adds to the 6.3 fF feedback unit. The amplifier's upper NMOS
-cascode has its gate on two diodes above ground, so that it stays in saturation over the gain-64
-range and the loop settles at the same speed below the reset level as at it (design note on gain
-64 at small signals).
+cascode has its gate on one long diode above ground, so that it stays in saturation over the
+gain-64 range, where the loop then settles at the same speed below the reset level as at it (design
+note on gain 64 at small signals), and at ss_cold over the gain-8 reads' levels too, where the
+1000/100 e- ratio depends on it (design note on the read ratio).
 
 "extracted" means the netlist extracted from layout/column_core.py; "extracted core" means that
 netlist for the pixel, column source and amplifier, with the other cells (other rows, line keeper,
@@ -79,14 +80,16 @@ gate-source voltage, 0.69 to 0.87 V, and the dark read's pedestal took the gain-
 range where the amplifier has its gain, which cost gain 64 up to 7 %.
 
 Five rows are missed and open in signoff/pending with their figures. The 1000/100 e- ratio of the
-read and power-up benches (three rows) is 10.26 at tt and 10.20 at ss_cold, because the coupling
-between the photodiode node and the sense node costs a small signal a larger share than a large one
-(design note on the read ratio). On the stand-in the ratio is 9.79 at ff_hot and read noise is
-3.29 e- at ff_hot. The interval between the samples is 1.9 us: a shorter one lowers the shot noise
-of the follower's gate current but takes settling time from gain 64, and a faster amplifier passes
-more of the follower's white noise. Read noise is per photo-electron, through the transfer gate's
-efficiency (0.81 to 0.82 on signoff's extraction, 0.86 to 0.87 on the stand-in) that the noise
-bench measures. The stretch row (1.5 e- at tt) is missed at 2.23 e-.
+read and power-up benches (three rows) is 10.226 and 10.224 at tt. The coupling between the
+photodiode node and the sense node costs a small signal a larger share than a large one, and at
+ss_cold, where the ratio was split, the hold adds 0.35 % to the line's own ratio (design note on the
+read ratio); the rows meet the limit at ss_cold (10.163) and ff_hot. On the stand-in the ratio is
+9.791 at ff_hot and read noise is 3.33 e- at ff_hot. The interval between the samples is 1.9 us: a
+shorter one lowers the shot noise of the follower's gate current but takes settling time from gain
+64, and a faster amplifier passes more of the follower's white noise. Read noise is per
+photo-electron, through the transfer gate's efficiency (0.81 to 0.82 on signoff's extraction, 0.85
+to 0.86 on the stand-in) that the noise bench measures. The stretch row (1.5 e- at tt) is missed at
+2.23 e-.
 
 The row's photodiode is emptied by its own electronic shutter, a tx pulse while rst is high, before
 every exposure. The bench photodiode's clear is no longer used: on the extracted core a read after
@@ -107,12 +110,12 @@ The listing covers the twelve largest devices, so the smallest are left out.
 |---|---|---|---|---|---|
 | follower (noise charge and gate shot noise) | 1.9 | 1.81 | 2.6 | 2.36 | 2.84 |
 | column source (mirror) | 0.4 | 0.09 | 0.5 | 0.10 | 0.13 |
-| amplifier (reference, input device, load) | 0.5 | 0.21 | 0.6 | 0.24 | 0.28 |
+| amplifier (reference, input device, load) | 0.5 | 0.20 | 0.6 | 0.24 | 0.29 |
 | tx, rst, select | (in the line above) | 0.06 | (in the line above) | 0.32 | 0.31 |
 | input switch | (in the line above) | 0.04 | (in the line above) | 0.04 | 0.05 |
 | total per sense-node electron | 2.0 | 1.83 | 2.7 | 2.40 | 2.88 |
-| transfer efficiency | | 0.820 | | 0.814 | 0.874 |
-| total per photo-electron | | 2.23 | | 2.95 | 3.29 |
+| transfer efficiency | | 0.821 | | 0.815 | 0.865 |
+| total per photo-electron | | 2.23 | | 2.95 | 3.33 |
 
 The follower's DC gate current in the same runs is 64 fA at tt and 182 fA at ff_hot on signoff's
 extraction, and 363 fA at ff_hot on the stand-in.
@@ -151,7 +154,7 @@ netlist.
 | other rows | cells/pixel_rows.spice | 1023 off select devices and followers, 1.2 pF of line |
 | line keeper | cells/column.spice | a dummy row selected whenever the column's row is not, follower gate on vrst, so the line never rises to VDDA; 60 fF on its node against the select's kick |
 | column source | cells/csrc.spice | cascoded PMOS mirror, 1 uA from ib_sf = 1 uA, a 5.5 uA boost while rst, col_en and the row select are high, mirror gate held on a MIM capacitor while az is low, steered into vsfd while disabled, line clamped to vsfd |
-| amplifier | cells/ota.spice | cascoded common source with two-level cascodes, the upper NMOS cascode's gate on two diodes above ground, 20 uA branch from ib_ota = 2 uA, NMOS reset switch (a cell of its own) with a half-size dummy |
+| amplifier | cells/ota.spice | cascoded common source with two-level cascodes, the upper NMOS cascode's gate on one long diode above ground, 20 uA branch from ib_ota = 2 uA, NMOS reset switch (a cell of its own) with a half-size dummy |
 | gain array | cells/gain_array.spice | input switch opened by iso, a 0.95 pF MIM load on the input plate, 64 unit MIM caps in, 1 + 63 switched units in feedback, gain 64/(1 + code), deselected banks tied to the feedback plates, the feedback plates on vref while az is high and back on amp when azp falls, a 0.5 pF load on amp during reset |
 | double sampling | cells/cds.spice | two 0.22 pF MIM caps, top-plate transmission gates, bottom-plate switches to ground |
 | level shifter | cells/level_shift.spice | cross-coupled, MIM caps that make it power up with its output low, edges of a few ns |
@@ -241,31 +244,31 @@ the design note on gain 64 at small signals gives the figures of those 7.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit b339bc3 with an empty HOME (the run named under Results) took
-23 min 5 s of wall time on 8 cores and 125.0 CPU minutes (user and system time of the whole run,
-from /usr/bin/time). `make crossings` ran on the same machine for the whole of that run, three
-ngspice runs at a time, so the wall time and the run times below are longer than CI's own; the
-clean-clone run of bc0b554, alone on the machine, took 16 min 23 s and 113.9 CPU minutes. signoff
-runs the benches in parallel, one ngspice thread each. The run time of each bench's runs, from the
-time each run's deck was written to the last write of its log, added over its corners and samples:
+`.ci/run` on a clean clone of commit 1572f2e with an empty HOME (the run named under Results), alone
+on the machine, took 21 min 10 s of wall time on 8 cores and 123.6 CPU minutes (user and system
+time of the whole run, from /usr/bin/time). signoff runs the benches in parallel, one ngspice
+thread each. The run time of each bench's runs, from the time each run's deck was written to the
+last write of its log, added over its corners and samples:
 
 | bench | runs | run time (min) | longest run |
 |---|---|---|---|
-| powerup | 3 | 26.1 | ss_cold, 12.9 min |
-| gain64 | 3 | 24.7 | ss_cold, 10.6 min |
-| offset | 30 | 23.6 | 1.1 min |
-| gain64_pre_layout | 3 | 22.7 | ss_cold, 9.3 min |
-| read | 3 | 18.3 | ss_cold, 8.0 min |
-| read_pre_layout | 3 | 17.8 | ss_cold, 7.4 min |
-| noise_pre_layout | 3 | 9.5 | ss_cold, 3.9 min |
-| noise | 3 | 7.8 | ss_cold, 3.8 min |
-| line_high | 3 | 5.1 | ss_cold, 2.4 min |
-| the rest (cg, cg_pre_layout, bright, stability, sequencer) | | 1.6 | |
+| powerup | 3 | 19.3 | ss_cold, 9.5 min |
+| gain64 | 3 | 18.1 | ss_cold, 7.6 min |
+| gain64_pre_layout | 3 | 17.8 | ss_cold, 7.6 min |
+| offset | 30 | 16.7 | 0.7 min |
+| read | 3 | 13.8 | ss_cold, 6.0 min |
+| read_pre_layout | 3 | 13.5 | ss_cold, 6.0 min |
+| noise_pre_layout | 3 | 5.8 | ss_cold, 2.5 min |
+| noise | 3 | 5.4 | ss_cold, 2.3 min |
+| line_high | 3 | 3.7 | ss_cold, 1.6 min |
+| the rest (cg, cg_pre_layout, bright, stability) | | 1.3 | |
 
-These add up to 157 run-minutes. The largest totals are the co-simulated whole-column benches. The
-offset bench's 30 mismatch samples take their controls from sources at the sequencer's timing
-rather than from the co-simulation, which the read bench covers at every corner. On a machine with
-2 cores the same work, at the run times above, is about 80 minutes of wall time.
+These add up to 115 run-minutes of signoff/column.toml; the sequencer's Icarus runs and
+signoff/column_core.toml (DRC, LVS, extraction and the core's cg bench, whose runs take 3.7
+run-minutes) come on top. The largest totals are the co-simulated whole-column benches. The offset bench's 30 mismatch
+samples take their controls from sources at the sequencer's timing rather than from the
+co-simulation, which the read bench covers at every corner. On a machine with 2 cores the same
+work, at the run times above, is about 60 minutes of wall time.
 
 ## Layout of the tree
 

@@ -38,10 +38,13 @@ and nothing else changed: 1.6 V gave -1.68 % (20 e-) and -1.59 % (50 e-), 1.9 V 
 
 ## Fix
 
-XM2b's gate now comes from casc_b, two diode-connected NMOS above ground (XM13, a tenth of XM2b,
-and XM14) fed by XM12, a third copy of the amplifier's reference. mid_n then sits near the level of
-the lower diode, and XM2b stays in saturation from about 1.1 V up at every supply. Levels from an
-operating point of the amplifier alone (schematic, output near the reset level):
+XM2b's gate was moved to casc_b, fed by XM12, a third copy of the amplifier's reference, into two
+diode-connected NMOS above ground (XM13, a tenth of XM2b, and XM14). mid_n then sat near the level
+of the lower diode, and XM2b stayed in saturation from about 1.1 V up at every supply. Below that
+level it cost the 1000/100 e- ratio at gain 8 at ss_cold, so casc_b now comes from one long diode
+instead, which keeps mid_n near 0.75 V at ss_cold and near 0.89 V at ff_hot (design note on the
+read ratio). The figures in this section are from the two diodes. Their levels from an operating
+point of the amplifier alone (schematic, output near the reset level):
 
 | corner | casc_b | mid_n | XM2's drain-source voltage |
 |---|---|---|---|
@@ -90,20 +93,20 @@ noise bench's transfer efficiency at ff_hot from 0.813 to 0.814.
 
 ## Where it stands
 
-Gain 64 in the clean-clone CI run of commit b339bc3, whose row takes the worse of the two reads at
-each corner:
+Gain 64 in the clean-clone CI run of commit 1572f2e, with casc_b on one long diode, whose row
+takes the worse of the two reads at each corner:
 
 | netlist | read | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| signoff's extraction | 20 e- | -1.70 % | -1.54 % | -1.86 % |
-| signoff's extraction | 50 e- | -1.41 % | -1.12 % | -1.62 % |
-| stand-in | 20 e- | -2.15 % | -0.91 % | +0.33 % |
-| stand-in | 50 e- | -1.58 % | -1.29 % | -1.16 % |
+| signoff's extraction | 20 e- | -1.85 % | -1.58 % | -1.82 % |
+| signoff's extraction | 50 e- | -1.47 % | -1.11 % | -1.61 % |
+| stand-in | 20 e- | -0.36 % | -1.53 % | +0.36 % |
+| stand-in | 50 e- | -1.32 % | -1.65 % | -1.11 % |
 
-Read noise in the same run is 2.23, 1.88 and 2.95 e- on signoff's extraction and 2.60, 2.21 and
-3.29 e- on the stand-in. The 1000/100 e- ratio at ss_cold went from 10.151 to 10.204
-with these changes (10.188 with the cascode bias alone), and it is open in signoff/pending with the
-ratio at tt.
+Read noise in the same run is 2.23, 1.88 and 2.95 e- on signoff's extraction and 2.61, 2.21 and
+3.33 e- on the stand-in. With two diodes the 1000/100 e- ratio at ss_cold had gone from 10.151 to
+10.204 (10.188 with the cascode bias alone); with one long diode it is 10.163, and the read_ratio
+row is open in signoff/pending at tt only (design note on the read ratio).
 
 A run of `make crossings` on commit b339bc3 was stopped after 7 of its 32 cases for want of time.
 Its three gain64 cases gave -1.47 and -2.18 % at ss_hot, -1.55 and -1.42 % at ff_hot_2v97 and

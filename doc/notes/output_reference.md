@@ -43,17 +43,18 @@ The amp_range bench sweeps the amplifier alone (schematic, ib_ota 2 uA) with a D
 sum until amp sits at each level from 0.1 V to VDDA - 0.1 V, and takes the open-loop gain from the
 two slopes. No row judges it, so `signoff run` leaves it out. The figures below are from `signoff
 sim signoff/column.toml amp_range --corner CORNER`, with `--at temp=...` and `--at vdd=...` for the
-crossings, on the amplifier with the upper NMOS cascode on its own bias (amplifier of commit b339bc3).
+crossings, on the amplifier whose upper NMOS cascode takes its gate from one long diode
+(amplifier of commit 1572f2e).
 
 | corner | gain at least 76 dB for amp in | at least 66 dB | input device's own level |
 |---|---|---|---|
-| tt | 0.57 to 2.86 V | 0.49 to 2.90 V | 0.79 V |
-| ss_cold | 0.54 to 2.59 V | 0.43 to 2.62 V | 0.87 V |
-| ff_hot | 0.64 to 3.07 V | 0.57 to 3.16 V | 0.69 V |
+| tt | 0.57 to 2.85 V | 0.50 to 2.90 V | 0.79 V |
+| ss_cold | 0.54 to 2.58 V | 0.43 to 2.62 V | 0.87 V |
+| ff_hot | 0.64 to 3.08 V | 0.57 to 3.16 V | 0.69 V |
 | ff, 105 C, 2.97 V | 0.64 to 2.46 V | 0.57 to 2.51 V | 0.69 V |
 | ss, 105 C, 3.3 V | 0.66 to 2.78 V | 0.59 to 2.82 V | 0.78 V |
 | ss, 105 C, 2.97 V | 0.66 to 2.44 V | 0.59 to 2.49 V | 0.78 V |
-| ff, -40 C, 3.3 V | 0.52 to 2.92 V | 0.42 to 2.96 V | 0.77 V |
+| ff, -40 C, 3.3 V | 0.52 to 2.89 V | 0.42 to 2.95 V | 0.77 V |
 
 ## The window for the reference
 
@@ -68,8 +69,9 @@ Each edge is judged with the gain that uses it, with 50 mV to spare:
 
 The dark line step is taken as 2.7 mV on signoff's extraction and 8.0 mV on the pre-layout one, the
 largest seen on each. The window below is where both extractions fit. It was worked out from the
-sweep of the earlier amplifier (commit 7911765), whose edges differ from those above by at most
-0.06 V (the top at ff_hot), so 1.4 V stays inside it.
+sweep of an earlier amplifier (commit 7911765, swept again the same way beside the table above),
+whose edges differ from those above by at most 0.05 V (the 76 dB top at ff_hot), so 0.85 V and
+1.4 V stay inside it.
 
 | corner | gain 8 | gain 64 |
 |---|---|---|
@@ -124,14 +126,16 @@ A faster loop passes more of the follower's white noise to the held output, and 
 on signoff's extraction is missed above about 2.3 uA. At 2 uA gain 64 on signoff's extraction met
 its row with a 50 e- read at every corner and crossing. So the amplifier stays at 2 uA. Gain 64 on
 the stand-in, and with a 20 e- read, came within its row once the upper NMOS cascode took a bias of
-its own and the interval became 1.9 us (design note on gain 64 at small signals). With the 1.4 V reference and the present amplifier and interval, read noise at ff_hot is 2.95 e-
-(noise bench, CI run of commit b339bc3).
+its own and the interval became 1.9 us (design note on gain 64 at small signals). With the 1.4 V
+reference and the present amplifier and interval, read noise at ff_hot is 2.95 e- (noise bench, CI
+run of commit 1572f2e).
 
 ## Stability
 
 The stability bench now drives azp and vref as well. In the reset states the plates sit on vref,
 and in the amplifying states a first operating point finds the shift that puts amp at vref (0.85 V
 at gain 1, 1.4 V at gain 64) before the loop is measured there. The lowest margin of the six
-states is 74.9 deg at ff_hot (stability bench, CI run of commit b339bc3). The planted fault
+states is 70.0 deg at ss_cold (stability bench, CI run of commit 1572f2e); with two diodes on the
+upper NMOS cascode's gate it was 74.9 deg at ff_hot (CI run of commit b339bc3). The planted fault
 with the reset-phase load at a tenth of its size still fails the row (faults check of
 signoff/column.toml).

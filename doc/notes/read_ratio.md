@@ -1,9 +1,12 @@
 # Read ratio: the photodiode node's swing on the sense node
 
 The read bench takes three sequencer-driven reads (0, 100 and 1000 e-) at gain 8, and the
-dark-subtracted held outputs must be in a ratio of 10 within 2 %. On the extracted core the 100 e-
-read comes out about 4 % short of a tenth of the 1000 e- read: 10.410, 10.247 and 10.360 at tt,
-ss_cold and ff_hot (powerup bench 10.278, 10.267 and 10.224). The row is still open.
+dark-subtracted held outputs must be in a ratio of 10 within 2 %. In the clean-clone CI run of
+commit 1572f2e the ratio on signoff's extraction is 10.226, 10.163 and 10.171 at tt, ss_cold and
+ff_hot (power-up bench 10.224, 10.163 and 10.168), so tt is still over 10.2 and the row is open.
+The sections below run in the order the causes were found: the coupling between the photodiode
+node and the sense node, which was first seen as 10.410, 10.247 and 10.360 (before the fallback
+leak was removed), and last the amplifier's upper cascode at the gain-8 output levels.
 
 ## Cause
 
@@ -127,3 +130,77 @@ level) the read and power-up benches agree: at tt both give 10.263, with held ou
 
 Shrinking the photodiode's Metal1 to its contact's enclosure, or shortening the sense-node strap,
 changed that coupling by 0.5 aF or less (extraction only), so neither was simulated.
+
+## The amplifier's upper cascode at the gain-8 levels
+
+When the upper NMOS cascode XM2b took its gate from two diodes above ground (commit c9d1e4f, design
+note on gain 64 at small signals) and the interval became 1.9 us with a 0.2 us transfer pulse
+(commit b339bc3), the ratio at ss_cold on signoff's extraction went from 10.151 to 10.204, over the
+limit; 10.188 of it came with the bias alone. At gain 8 a read starts at vref = 0.85 V, and at
+ss_cold the dark read settles at 0.83 V, the 100 e- read at 0.97 V and the 1000 e- read at 2.28 V.
+With two diodes, mid_n sat near 0.96 V at ss_cold, so XM2b was in triode below about 1.1 V: at
+the signal sample mid_n was 23 and 54 mV under amp in the dark and 100 e- reads.
+
+The read bench's waveforms split the ratio into the line's steps, the amplifier's steps and the
+held outputs (each level taken 40 ns before its bottom plate opens, read bench at ss_cold on
+signoff's extraction, `signoff sim signoff/column.toml read --corner ss_cold` on copies of the
+tree):
+
+| XM2b's gate | line | amp | held | amp's gain, 100 e- | 1000 e- |
+|---|---|---|---|---|---|
+| two diodes (tree of commit ebe2a8d) | 10.128 | 10.155 | 10.204 | 7.961 | 7.982 |
+| one diode, 0.3/10 um (now) | 10.128 | 10.130 | 10.163 | 7.983 | 7.985 |
+
+The gains are the amplifier's dark-subtracted step over the line's. With XM2b in triode, which
+hangs mid_n, with XM2's wide drain, on amp, the 100 e- read came out 0.26 % below the 1000 e- one.
+The summing node's move between the samples, dark subtracted, was 17 uV against 7 uV now, which
+accounts for about 0.09 mV of the 0.38 mV that the 100 e- step has gained; why an amplifier with
+about 82 dB of DC gain at 0.83 V (amp_range bench) leaves the rest at the sample was not analysed
+further. With one long diode XM2b's gate sits near 1.77 V at the three corners and mid_n near
+0.75 V at ss_cold, 95 and 225 mV under amp in the dark and 100 e- reads (XM2b's saturation voltage
+there is about 0.15 V), and the amplifier's two gains agree within 0.03 %.
+
+What the held outputs add beyond the amplifier's steps, 0.3 to 0.5 % at ss_cold, comes from the
+hold: the signal sample's top-plate transmission gate opens onto the floating bottom plate, and the
+bottom plate is then grounded again. The 1000 e- read's signal sample ends 12.5 mV above amp, with
+either bias, against -0.2 to -0.5 mV for the 100 e- read's and about -1 mV for each reset sample.
+That part is not mended here.
+
+Attempts, each on a copy of the tree with only XM13's size changed (the diode from casc_b to
+ground, XM14 removed) and DRC and LVS of signoff/column_core.toml passing:
+
+| diode | read ratio, ss_cold | tt | ff_hot | stand-in ratio, ff_hot | stand-in read noise, ff_hot | runs |
+|---|---|---|---|---|---|---|
+| two diodes (commit b339bc3) | 10.204 | 10.261 | 10.164 | 9.787 | 3.291 e- | CI |
+| 0.3/6 um | 10.172 | | | | | read bench |
+| 0.3/7 um | 10.171 | 10.228 | 10.133 | 9.740 | 3.320 e- | whole `signoff run` |
+| 0.3/9 um | 10.168 | | | 9.776 | | read and read_pre_layout benches |
+| 0.3/10 um (taken) | 10.163 | 10.226 | 10.171 | 9.791 | 3.328 e- | CI of commit 1572f2e |
+
+A change that worsened a listed miss by over a tenth was left out: for a ratio a tenth of its
+error from 10, for read noise a tenth of the figure. The 0.3/7 um diode puts mid_n at 0.58 V at
+ss_cold and 0.72 V at ff_hot, and XM2b leaves triode by about 0.85 V at the three corners. It met
+the row at ss_cold, but it took the stand-in's ratio at ff_hot, a listed miss, from 9.787 to
+9.740, 0.047 down against a tenth of 0.213. On the stand-in at ff_hot the line's steps are in a
+ratio of 9.717; with XM2b in triode there the amplifier added 0.35 % and lifted the ratio towards
+10, and with the amplifier linear at ff_hot too the held ratio falls back towards the line's. So
+the shorter diodes were left out, and the 0.3/10 um diode moves mid_n at ss_cold and leaves it at
+ff_hot near where two diodes had it (0.89 V against 0.88 V with amp at 1.0 V). On the stand-in at
+ff_hot the amplifier's gains for the 100 and 1000 e- reads stay 0.39 % apart (0.35 % before).
+
+With the 0.3/10 um diode the ratio at tt, a listed miss, fell from 10.261 to 10.226, and the
+stand-in's ratio at ff_hot rose from 9.787 to 9.791. The stand-in's read noise at ff_hot rose from
+3.291 to 3.328 e-, 1.1 %. Its noise on the sense node is the same, 2.877 e- with either bias (the
+noise bench on the stand-in at ff_hot, run on the tree of commit ebe2a8d and in CI of commit
+1572f2e); the transfer efficiency that refers it to photo-electrons fell from 0.874 to 0.865,
+because the 100 e- read's sense-node step, taken 0.1 us before the signal sample, is -16.99 mV
+against -17.18 mV, while the step from the same charge put straight on the sense node is -19.65 mV
+in both. Why the amplifier's bias changes the 100 e- read's step on the sense node was not
+analysed. On signoff's extraction the transfer efficiency is 0.821, 0.813 and 0.815 at tt, ss_cold
+and ff_hot, and read noise 2.23, 1.88 and 2.95 e-.
+
+Two diodes with a wider lower one (XM14 at 1 to 8 um wide, 1 um long) were looked at in a DC sweep
+of the amplifier alone only: mid_n stays at 0.72 to 0.80 V at ss_cold, because the lower diode's
+threshold, highest in the cold, sets it, while at ff_hot mid_n falls to 0.52 to 0.68 V, 0.13 to
+0.28 V over stack_n, which takes XM2 towards the edge of its own saturation.
+
