@@ -128,17 +128,15 @@ at ff_hot, with the conversion gain down to 133 uV/e-, so the follower stays at 
 
 ![1000 e- read at gain 8, tt](doc/read_1000e_tt.png)
 
-The plot is the 1000 e- read at tt of the read bench on the extracted core (`signoff sim
-signoff/column.toml read --corner tt` on commit d40dc0f), drawn by doc/plot_read.tcl. The line
-rises with the boost current while rst is high, the sense node drops by the rst feedthrough when
-rst opens at 1 us, and the line settles with it at 1 uA. amp sits at the input device's level
-while az is high and moves to vref (0.85 V at gain 8) when azp falls at 2.6 us. While tx is high
-(4.2 to 4.5 us) the sense node is lifted by the transfer gate and the line follows; iso keeps the
-amplifier at its reset level until 4.7 us. The amplifier then settles at its signal level before
-the signal sample at 6.0 us, and outr and outs hold the two samples. That run predates the
-present read timing and amplifier: tx now falls at 4.4 us, iso closes at 4.6 us and the signal
-sample is taken at 5.9 us. The plot was not drawn again, as gnuplot is not installed on this
-machine.
+The plot is the 1000 e- read at tt of the read bench on the extracted core, from the clean-clone
+CI run of commit 0fd1423 (the read bench's tt run of `signoff run signoff/column.toml`, same
+circuits as the run named under Results), drawn by doc/plot_read.tcl. The line rises with the
+boost current while rst is high, the sense node drops by the rst feedthrough when rst opens at
+1 us, and the line settles with it at 1 uA. amp sits at the input device's level while az is high
+and moves to vref (0.85 V at gain 8) when azp falls at 2.6 us. While tx is high (4.2 to 4.4 us)
+the sense node is lifted by the transfer gate and the line follows; iso keeps the amplifier at its
+reset level until 4.6 us. The amplifier then settles at its signal level before the signal sample
+at 5.9 us, and outr and outs hold the two samples.
 
 The drawn core (pixel, column source and amplifier, 81 x 82 um) is written by layout/column_core.py
 with the kit's PCells; signoff/column_core.toml checks its DRC and LVS and simulates its extracted
@@ -205,8 +203,8 @@ signoff/column_core.limits.toml). Only a last line of `SIGNOFF PASS` is signed o
 means that everything still failing is on the pending list. Besides it, the build uses ngspice 45
 with its Icarus co-simulation (d_cosim), Icarus Verilog, OpenVAF (for the bench photodiode's
 Verilog-A charge store), KLayout with the kit's PCells (for the drawn core), tclsh and make, and the
-kit under `$PDK_ROOT/ihp-sg13g2`. The plots and the follower sweep use gnuplot, which CI does not
-need.
+kit under `$PDK_ROOT/ihp-sg13g2`. The plots and the follower sweep use gnuplot (Debian's
+gnuplot-nox), which CI does not need.
 
 The co-simulated benches find no DC operating point, because the sequencer's outputs are all low
 before its reset acts, and ngspice starts them from its transient fallback. After the failed
