@@ -234,11 +234,13 @@ on one lock (RECORDS_LOCK, /tmp/dunlin-records.lock unless set), so one record r
 machine at a time whichever checkout starts it. RECORD_PARALLEL sets how many runs
 cosim-variants makes at once (4 unless set). Either script, called with a few case names after
 its two folders, runs only those (see its usage line) and says so in its document. Both records
-were made before the gain64 bench took its 20 e- read, before the amplifier's upper NMOS cascode
-took its own bias and before the interval became 1.9 us, and have not been made again: their
-gain64 cases read 0 and 50 e- only, and their figures are of the earlier amplifier and timing. A
-run of `make crossings` on commit b339bc3 was stopped after 7 of its 32 cases for want of time;
-the design note on gain 64 at small signals gives the figures of those 7.
+were made again on a clean clone of commit 0fd1423, which holds the circuits of this tree: `make
+crossings` ran from 06:07 to 06:45 UTC on 2026-12-23 and missed 1 of its 32 cases, the 1000/100 e-
+ratio at ss_hot (10.236, listed in signoff/pending), and `make cosim-variants` ran from 06:45 to
+08:20 UTC and completed all 71 of its runs; for 7 minutes of that run the machine also ran three
+crossings cases on a copy of commit ebe2a8d, so its run times are a little long. The follower
+sweep, one device with no other cell, was run again on commit 77d4980 and wrote
+doc/follower_sweep.md and its plot unchanged.
 
 ## CI time
 

@@ -38,9 +38,9 @@ Two faults added up.
 | 2 uA, plate load, new input row | +1.22 % | -0.76 % | -0.36 % |
 
 The last row is the gain64 bench in CI's run of signoff/column.toml on commit 216bea3. The others
-are the same bench on copies of the tree with the bias and cells changed. At the crossings
-(doc/crossings.md) the error stays between -2.67 % (ff with worst-case passives) and +2.67 % (ff,
-105 C, VDDA 2.97 V).
+are the same bench on copies of the tree with the bias and cells changed. At the crossings of the
+record made then, the error stayed between -2.67 % (ff with worst-case passives) and +2.67 % (ff,
+105 C, VDDA 2.97 V); doc/crossings.md holds the present record.
 
 ## Tried and dropped
 

@@ -108,11 +108,13 @@ Read noise in the same run is 2.23, 1.88 and 2.95 e- on signoff's extraction and
 10.204 (10.188 with the cascode bias alone); with one long diode it is 10.163, and the read_ratio
 row is open in signoff/pending at tt only (design note on the read ratio).
 
-A run of `make crossings` on commit b339bc3 was stopped after 7 of its 32 cases for want of time.
-Its three gain64 cases gave -1.47 and -2.18 % at ss_hot, -1.55 and -1.42 % at ff_hot_2v97 and
--1.22 and -1.32 % at ss_cold_3v63 (20 and 50 e-), and its read cases the 1000/100 e- ratio 10.238,
-10.238 and 10.186 at ss_hot, ss_cold_3v63 and ff_hot_2v97, and its power-up case 10.227 at
-vddl_low.
+At the crossings (`make crossings` on a clean clone of commit 0fd1423, run of 2026-12-23 06:07
+UTC, doc/crossings.md) gain 64 meets its row in all six cases, worst at ss_hot, -2.22 % (20 e-)
+and -2.52 % (50 e-), and at ff with worst-case passives, -2.76 % (20 e-). With two diodes on
+casc_b the same cases gave -1.47 and -2.18 % at ss_hot and -2.78 % at ff_wcs (crossings.tcl with
+those two cases alone, on a copy of commit ebe2a8d), so the one long diode took 0.34 % from the
+margin at ss_hot. An earlier run of `make crossings` on commit b339bc3 was stopped after 7 of its
+32 cases for want of time.
 
 ## Tried before the cause was found
 

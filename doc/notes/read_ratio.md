@@ -199,6 +199,15 @@ in both. Why the amplifier's bias changes the 100 e- read's step on the sense no
 analysed. On signoff's extraction the transfer efficiency is 0.821, 0.813 and 0.815 at tt, ss_cold
 and ff_hot, and read noise 2.23, 1.88 and 2.95 e-.
 
+At the crossings of the specification's ranges (`make crossings` on a clean clone of commit
+0fd1423, run of 2026-12-23 06:07 UTC, doc/crossings.md) the ratio is 10.195 at ss_cold_3v63,
+10.236 at ss_hot and 10.192 at ff_hot_2v97 (read bench) and 10.193 at vddl_low (power-up bench),
+against 10.238, 10.238, 10.186 and 10.227 with two diodes (a run on commit b339bc3 stopped after 7
+cases). ss_hot is still over. The same record shows what the one long diode costs elsewhere, each
+still within its row: gain 64 at ss_hot -2.52 % against -2.18 % with two diodes, and the lowest
+phase margin at ff_cold 65.5 deg against 73.0 deg (crossings.tcl with those cases alone, on a copy
+of commit ebe2a8d); ff_wcs gave -2.76 % against -2.78 %.
+
 Two diodes with a wider lower one (XM14 at 1 to 8 um wide, 1 um long) were looked at in a DC sweep
 of the amplifier alone only: mid_n stays at 0.72 to 0.80 V at ss_cold, because the lower diode's
 threshold, highest in the cold, sets it, while at ff_hot mid_n falls to 0.52 to 0.68 V, 0.13 to
